@@ -1,0 +1,30 @@
+* bootstrap.sp  Net charge at low storage voltage, -14 dBm
+* ----------------------------------------------------------------------------
+* With VSTORE held low the compensation has no bias of its own and the
+* multiplier must charge the storage uncompensated, then bring its own bias
+* up. The net charge current is averaged over 200 periods after 7 us.
+* ----------------------------------------------------------------------------
+.include ../circuits/nunrect.spice
+
+.param pdbm = {pin_dbm}
+.param rsel = 1
+.include common/rf.inc
+.include common/ports.inc
+
+XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
+VHOLD  VSTORE  0       {vhold}
+CCORE  VCORE   0       1p
+
+.tran 25p 7.5u 0 25p
+
+.control
+save i(vhold) v(kfreq)
+run
+let period = 1/v(kfreq)[0]
+let tstart = 7e-6
+let tstop  = tstart + 200*period
+meas tran inet avg i(vhold) from=$&tstart to=$&tstop
+let charge_na = 1e9*inet
+echo "charge_na = $&charge_na"
+.endc
+.end

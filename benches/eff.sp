@@ -1,0 +1,38 @@
+* eff.sp  Conversion efficiency with VSTORE held
+* ----------------------------------------------------------------------------
+* Efficiency is the power into the held storage over the available source
+* power, averaged over 200 whole carrier periods once the compensation has
+* settled. The feeds charge the bias capacitors in about 5 us, so the run
+* settles for 7 us. drift_pct compares the window with the one before it.
+* ----------------------------------------------------------------------------
+.include ../circuits/nunrect.spice
+
+.param pdbm = {pin_dbm}
+.param rsel = {range}
+.include common/rf.inc
+.include common/ports.inc
+
+XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
+VHOLD  VSTORE  0       {vhold}
+RCORE  VCORE   0       600k
+CCORE  VCORE   0       1p
+
+.tran 25p 7.5u 0 25p
+
+.control
+save i(vhold) v(en) v(vstore) v(kfreq) v(kpav)
+run
+let period = 1/v(kfreq)[0]
+let tstart = 7e-6
+let tstop  = tstart + 200*period
+let tearly = tstart - 200*period
+meas tran iout   avg i(vhold) from=$&tstart to=$&tstop
+meas tran iearly avg i(vhold) from=$&tearly to=$&tstart
+meas tran enmax  max v(en)    from=$&tstart to=$&tstop
+let efficiency_pct = 100*iout*v(vstore)[0]/v(kpav)[0]
+let drift_pct = 100*(iout-iearly)*v(vstore)[0]/v(kpav)[0]
+echo "efficiency_pct = $&efficiency_pct"
+echo "drift_pct = $&drift_pct"
+echo "en_max_v = $&enmax"
+.endc
+.end

@@ -1,0 +1,27 @@
+* surge.sp  Storage peak when 0 dBm charges an empty 1 nF
+* ----------------------------------------------------------------------------
+* The storage starts empty with the core disabled, so the reference and the
+* limiter come up while VSTORE rises at about 0.2 V/us. The peak must stay at
+* or below 1.95 V.
+* ----------------------------------------------------------------------------
+.include ../circuits/nunrect.spice
+
+.param pdbm = {pin_dbm}
+.param rsel = 1
+.include common/rf.inc
+.include common/ports.inc
+
+XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
+CSTORE VSTORE  0       {cstore}
+CCORE  VCORE   0       1p
+.ic v(VSTORE) = 0
+
+.tran 25p 20u 0 25p
+
+.control
+save v(vstore)
+run
+meas tran vstore_max_v max v(vstore)
+meas tran vstore_end_v avg v(vstore) from=19u to=20u
+.endc
+.end

@@ -1,0 +1,9 @@
+* nunrect.spice
+.subckt nunrect RF VSTORE VCORE EN RANGE VREF VSS
+xmatch    RF RFIN VSS                                        nunrect_match
+xrect     RFIN VSTORE VSS                                    nunrect_rectifier
+xref      VSTORE VSS PBIAS NBIAS                             nunrect_reference
+xmon      VSTORE VSS VREF RANGE PBIAS NBIAS EN ENB LIMTAP    nunrect_monitor
+xlim      VSTORE VSS VREF LIMTAP PBIAS NBIAS                 nunrect_limiter
+xsw       VSTORE VCORE ENB                                   nunrect_switch
+.ends

@@ -1,0 +1,134 @@
+* ----------------------------------------------------------------------------
+* nunrect_monitor.spice  Hysteretic storage monitor with range taps
+* ----------------------------------------------------------------------------
+.subckt nunrect_monitor VSTORE VSS VREF RANGE PBIAS NBIAS EN ENB LIMTAP
+
+* ----------------------------------------------------------------------------
+* Divider string
+* ----------------------------------------------------------------------------
+* One segment per tap interval, in units of 66.67 kohm (150 units, 10 Mohm).
+* Each length is (N*66667 - 964)/994.9 um, so the 964 ohm of head and end
+* of every instance is counted and the tap ratios hold for short segments.
+XR50  LIMTAP  VSS     VSS  sky130_fd_pr__res_high_po  w=0.35  l=3349.4
+XR60  WAKE1   LIMTAP  VSS  sky130_fd_pr__res_high_po  w=0.35  l=669.1
+XR72  SLEEP1  WAKE1   VSS  sky130_fd_pr__res_high_po  w=0.35  l=803.1
+XR75  WAKE0   SLEEP1  VSS  sky130_fd_pr__res_high_po  w=0.35  l=200.06
+XR90  SLEEP0  WAKE0   VSS  sky130_fd_pr__res_high_po  w=0.35  l=1004.2
+XR150 VSTORE  SLEEP0  VSS  sky130_fd_pr__res_high_po  w=0.35  l=4019.5
+
+* Speed-up capacitors
+* Bottom plates (second terminal) sit on VSTORE and VSS, so their parasitic
+* loads no tap.
+XCTOP  LIMTAP  VSTORE  sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
+XCBOT1 LIMTAP  VSS     sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
+XCBOT2 LIMTAP  VSS     sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
+
+* ----------------------------------------------------------------------------
+* Tap selection
+* ----------------------------------------------------------------------------
+* RANGE inverter
+XMRN  RANGEB  RANGE  VSS     VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMRP  RANGEB  RANGE  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Wake tap while EN is low, sleep tap while EN is high
+* Gates of 1 um keep the leakage from the idle tap low at 70 C.
+XMW0N WAKE0   WAKESEL  SEL0  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMW0P WAKE0   EN       SEL0  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMS0N SLEEP0  EN       SEL0  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMS0P SLEEP0  WAKESEL  SEL0  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMW1N WAKE1   WAKESEL  SEL1  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMW1P WAKE1   EN       SEL1  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMS1N SLEEP1  EN       SEL1  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMS1P SLEEP1  WAKESEL  SEL1  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Window chosen by RANGE
+XMR0N SEL0    RANGEB  TAP  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMR0P SEL0    RANGE   TAP  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMR1N SEL1    RANGE   TAP  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMR1P SEL1    RANGEB  TAP  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Comparator
+* ----------------------------------------------------------------------------
+* Every internal node of the signal path is a diode, so nothing is left
+* floating high when the bias comes up. While the reference starts on a fast
+* rail ramp, the VREF side wins and OUT goes high, which keeps EN low.
+* OUT is high (EN low) while TAP is below VREF.
+
+* Tail, one unit of NBIAS (20 nA)
+XMT   TAIL  NBIAS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Input pair
+* Regular-Vt devices with a high Vgs keep the tail near 0.1 V, which leaves
+* the wide loads room to work at 1.0 V in the slow, cold corner.
+XM1   LOADT  TAP   TAIL  VSS  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM2   LOADR  VREF  TAIL  VSS  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* Loads and output mirrors
+* Wide and short for the lowest Vsg of pfet_01v8 (0.75 V at 10 nA, ss, 0 C).
+* They set most of the offset, which is about 5 mV sigma at the tap for the
+* whole comparator and string.
+XM3   LOADT  LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
+XM4   LOADR  LOADR  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
+XM5   OUT    LOADR  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
+XM6   SINK   LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
+XM7   SINK   SINK   VSS     VSS     sky130_fd_pr__nfet_01v8  w=1   l=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XM8   OUT    SINK   VSS     VSS     sky130_fd_pr__nfet_01v8  w=1   l=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* Hold current
+* About 2 nA from PBIAS (two units at five times the length, in series) is
+* added to the pull-up of OUT while EN is low and dropped once EN rises. It
+* sets the wake point of range 0 near 1.22 V at every corner and gives the
+* comparator about 9 mV of hysteresis at the tap. Without it the charge kick
+* of the tap gates and the dip of VSTORE when the load switch closes flip
+* the comparator back, and EN chatters at the wake point.
+XMH1  HOLD1  PBIAS  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH2  HOLD2  PBIAS  HOLD1   VSTORE  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH3  OUT    EN     HOLD2   VSTORE  sky130_fd_pr__pfet_01v8  w=1  l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Output buffer
+* ----------------------------------------------------------------------------
+* Weak pull-up
+* While the reference starts at ff_hot, OUT can sit near 0.6 VSTORE for a
+* few microseconds, and an even inverter then lifts EN to about 0.3 V.
+XMB1  EN   OUT  VSS     VSS     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMB2  EN   OUT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Local complement for the tap gates
+* The tap gates get their own small inverter, so their two edges arrive
+* together and their charge kicks on TAP partly cancel. ENB is slowed by the
+* 0.1 pF gate of the load switch.
+XMB3  WAKESEL  EN  VSS     VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMB4  WAKESEL  EN  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Switch driver
+XMB5  ENB  EN  VSS     VSS     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMB6  ENB  EN  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+
+* EN hold-down
+* About 200 fF to VSS against a few fF of coupling to VSTORE, so EN stays
+* under 0.1 V on a fast ramp before the pull-down has any gate drive.
+XCEN  EN  VSS  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+
+* ----------------------------------------------------------------------------
+* Wire-load estimates
+* ----------------------------------------------------------------------------
+CW1  TAP      VSS  3f
+CW2  SEL0     VSS  2f
+CW3  SEL1     VSS  2f
+CW4  RANGEB   VSS  2f
+CW5  TAIL     VSS  2f
+CW6  LOADT    VSS  3f
+CW7  LOADR    VSS  3f
+CW8  SINK     VSS  2f
+CW9  OUT      VSS  2f
+CW10 EN       VSS  3f
+CW11 ENB      VSS  3f
+CW12 WAKESEL  VSS  2f
+CW13 HOLD2    VSS  1f
+CW14 WAKE0    VSS  2f
+CW15 SLEEP0   VSS  2f
+CW16 WAKE1    VSS  2f
+CW17 SLEEP1   VSS  2f
+.ends nunrect_monitor

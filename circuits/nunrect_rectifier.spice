@@ -1,0 +1,155 @@
+* ----------------------------------------------------------------------------
+* nunrect_rectifier.spice  Threshold-compensated six-stage Dickson multiplier
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Doubler stage
+* ----------------------------------------------------------------------------
+* The D2 gate G2 follows P through CB and takes its DC level from G1 through
+* RB, so D2 runs half a stage step less compensated than D1. Its reverse
+* current at the trough of P is what limits Vb, so this is deliberate.
+.subckt nunrect_stage RFIN HIN P HOUT G1 BLO BHI VSS
+XCP   P     RFIN   sky130_fd_pr__cap_mim_m3_1 w=20   l=20      ; 0.8 pF, bottom plate on RFIN
+XD1   P     G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2
++     ad=2.03 as=4.06 pd=14.6 ps=29.2                             ; l=0.5 has a lower threshold than 0.15
+XD2   HOUT  G2     P    BHI  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2
++     ad=2.03 as=4.06 pd=14.6 ps=29.2
+XREP  G1    G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5
++     ad=1.45 as=1.45 pd=10.6 ps=10.6                            ; D1 replica, same l and body
+XCBP  G1    HIN    sky130_fd_pr__cap_mim_m3_1 w=5    l=5       ; 50 fF
+XCB   G2    P      sky130_fd_pr__cap_mim_m3_1 w=14   l=14      ; 8x the D2 gate
+XRB   G1    G2     VSS  sky130_fd_pr__res_high_po w=0.35 l=100     ; RB*CB about 40 ns
+
+* wire-load estimates
+CWP   P     VSS    6f
+CWG1  G1    VSS    2f
+CWG2  G2    VSS    3f
+.ends nunrect_stage
+
+* ----------------------------------------------------------------------------
+* Multiplier
+* ----------------------------------------------------------------------------
+.subckt nunrect_rectifier RFIN VSTORE VSS
+
+* every stage in isolated p-wells, bodies on their own held nodes
+X1    RFIN  VSS    P1   H1     G1   VSS  H1     VSS  nunrect_stage
+X2    RFIN  H1     P2   H2     G2   H1   H2     VSS  nunrect_stage
+X3    RFIN  H2     P3   H3     G3   H2   H3     VSS  nunrect_stage
+X4    RFIN  H3     P4   H4     G4   H3   H4     VSS  nunrect_stage
+X5    RFIN  H4     P5   H5     G5   H4   H5     VSS  nunrect_stage
+X6    RFIN  H5     P6   VSTORE G6   H5   VSTORE VSS  nunrect_stage
+
+* hold capacitors
+XCH1  H1    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCH2  H2    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCH3  H3    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCH4  H4    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCH5  H5    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ----------------------------------------------------------------------------
+* Auxiliary doublers and VAUX
+* ----------------------------------------------------------------------------
+* Two small stages on VSTORE drive only the feeds. VAUX must clear the top
+* replica (H5 plus Vb plus the feed's headroom) even while H5 starts above
+* VSTORE, which one stage cannot do at -10 dBm. Each first diode's gate sits
+* on its own stage output, a full aux step of compensation, because nothing
+* slower than the pump can bias it at RF start. With RF off VAUX falls below
+* VSTORE and all four diodes block.
+XCPA  PA    RFIN   sky130_fd_pr__cap_mim_m3_1 w=12   l=12
+XDA1  PA    VAUX   VSTORE VSTORE sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
++     ad=1.45 as=1.45 pd=10.6 ps=10.6
+XDA2  VAUX  GA2    PA   VSTORE sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
++     ad=1.45 as=1.45 pd=10.6 ps=10.6
+XCBA  GA2   PA     sky130_fd_pr__cap_mim_m3_1 w=7    l=7
+XRBA  VAUX  GA2    VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XCHA  VAUX  VSS    sky130_fd_pr__cap_mim_m3_1 w=12   l=12
+
+* ----------------------------------------------------------------------------
+* Feed bias
+* ----------------------------------------------------------------------------
+* A weak-inversion beta multiplier on VSTORE (K=2, about 16 nA a branch) sets
+* the feed current, so Vb follows each diode's own threshold rather than a
+* fixed share of VSTORE. Pairs comparing VAUX with VSTORE steer that current
+* into the feed mirrors only while RF holds VAUX above VSTORE. With RF off it
+* is dumped to VSTORE, the feeds stop and the twelve diodes block.
+XMP1  NBR   PBR    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=2 l=2
++     ad=0.58 as=0.58 pd=4.6 ps=4.6                              ; lvt runs it from 0.8 V
+XMP2  PBR   PBR    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=2 l=2
++     ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMN1  NBR   NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.6 ps=8.6                              ; deep weak inversion
+XMN2A PBR   NBR    NR   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMN2B PBR   NBR    NR   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.6 ps=8.6
+XRBM1 NR    NR1    VSS  sky130_fd_pr__res_high_po w=0.35 l=800     ; 1.5 Mohm in all
+XRBM2 NR1   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
+
+* start-up: the off-current of XMSU lifts ST while NBR is dead, XMKL holds it
+* down once the loop runs
+XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=2 l=0.15
++     ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RF detector pairs and the feed mirrors. The replicas of stages 1 to 4 sit
+* below VSTORE and take their feed from it. Only stages 5 and 6 need VAUX,
+* which keeps the auxiliary doublers lightly loaded.
+XMT   TAIL  NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMGA  PBA   VAUX   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMGB  VSTORE VSTORE TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMPD  PBA   PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+XMTS  TAILS NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMGAS PBS   VAUX   TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMPS  PBS   PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* feeds, 48 nA each, so that CB and the bypass charge within 2 us of RF start
+XMF1  G1    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++     ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMF2  G2    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++     ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMF3  G3    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++     ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMF4  G4    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++     ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++     ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++     ad=0.87 as=0.87 pd=6.6 ps=6.6
+
+* ----------------------------------------------------------------------------
+* Wells and wire loads
+* ----------------------------------------------------------------------------
+* one deep n-well island a stage, tied to the stage's own output so that
+* neither p-well is ever forward biased against it. The parasitic diode
+* models take area and perimeter in m2 and m whatever the scale option.
+XJ1S  VSS    H1     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+XJ2L  H1     H2     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
+XJ2S  VSS    H2     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+XJ3L  H2     H3     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
+XJ3S  VSS    H3     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+XJ4L  H3     H4     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
+XJ4S  VSS    H4     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+XJ5L  H4     H5     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
+XJ5S  VSS    H5     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+XJ6L  H5     VSTORE sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
+XJ6S  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+XJAS  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=100e-12 perim=40e-6
+
+* pump bottom plates (1.7% of the MIM) and spine
+CWRF  RFIN  VSS    100f
+CWVA  VAUX  VSS    5f
+CWPA  PA    VSS    3f
+.ends nunrect_rectifier
