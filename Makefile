@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 SIGNOFF ?= signoff
 CONFIG  := signoff/nunrect.toml
+OFFLINE := benches/offline.toml
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: harvest test unit signoff pending from-empty clean
@@ -24,10 +25,10 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 
-# From-empty start at -14 dBm, 40 us of carrier at each corner; too long for CI.
+# from-empty start at -14 dBm, 100 us of carrier a corner, outside CI
 from-empty:
 	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) empty --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(OFFLINE) empty --corner $$corner || exit 1; \
 	done
 
 clean:

@@ -20,12 +20,12 @@ CCORE  VCORE   0       1p
 .tran 25p 6u 0 25p
 
 .control
-save v(vstore) v(xip.rfin) v(xip.xrect.vaux) v(xip.xrect.vauxm)
+save v(vstore) v(xip.rfin) v(xip.xrect.vaux)
 + v(xip.xrect.h1) v(xip.xrect.h2) v(xip.xrect.h3) v(xip.xrect.h4) v(xip.xrect.h5)
 + v(xip.xrect.p1) v(xip.xrect.p2) v(xip.xrect.p3) v(xip.xrect.p4) v(xip.xrect.p5) v(xip.xrect.p6)
 + v(xip.xrect.g1) v(xip.xrect.g2) v(xip.xrect.g3) v(xip.xrect.g4) v(xip.xrect.g5) v(xip.xrect.g6)
 + v(xip.xrect.x1.g2) v(xip.xrect.x2.g2) v(xip.xrect.x3.g2) v(xip.xrect.x4.g2) v(xip.xrect.x5.g2) v(xip.xrect.x6.g2)
-+ v(xip.xrect.pa) v(xip.xrect.pb) v(xip.xrect.ga2) v(xip.xrect.ga4)
++ v(xip.xrect.pa) v(xip.xrect.ga2)
 run
 meas tran vstore_max_v max v(vstore)
 
@@ -40,7 +40,7 @@ foreach k 1 2 3 4 5 6
   end
   let pk = v(xip.xrect.p$k)
   let g1k = v(xip.xrect.g$k)
-  let g2k = v(xip.xrect.x$k.g2)
+  let g2k = v(xip.xrect.x{$k}.g2)
   let worst = max(worst, abs(pk - hlow))
   let worst = max(worst, abs(hhigh - pk))
   let worst = max(worst, abs(g1k - pk))
@@ -50,13 +50,11 @@ foreach k 1 2 3 4 5 6
   let hlow = hhigh
 end
 
-* auxiliary doublers and feeds
+* auxiliary doubler and feeds
 let worst = max(worst, abs(v(xip.xrect.pa) - v(vstore)))
-let worst = max(worst, abs(v(xip.xrect.vauxm) - v(xip.xrect.pa)))
-let worst = max(worst, abs(v(xip.xrect.pb) - v(xip.xrect.vauxm)))
-let worst = max(worst, abs(v(xip.xrect.vaux) - v(xip.xrect.pb)))
-let worst = max(worst, abs(v(xip.xrect.ga2) - v(xip.xrect.vauxm)))
-let worst = max(worst, abs(v(xip.xrect.ga4) - v(xip.xrect.vaux)))
+let worst = max(worst, abs(v(xip.xrect.vaux) - v(xip.xrect.pa)))
+let worst = max(worst, abs(v(xip.xrect.ga2) - v(xip.xrect.vaux)))
+let worst = max(worst, abs(v(xip.xrect.ga2) - v(xip.xrect.pa)))
 let worst = max(worst, v(xip.xrect.vaux) - v(xip.xrect.g5))
 let worst = max(worst, v(vstore) - v(xip.xrect.g1))
 meas tran device_max_v max worst

@@ -38,8 +38,8 @@ foreach k 1 2 3 4 5 6
   meas tran gk avg v(xip.xrect.g$k) from=$&tstart to=$&tstop
   let step = hhigh - hlow
   let vb = gk - hlow
-  echo "step$k""_v = $&step"
-  echo "vb$k""_v = $&vb"
+  echo "step{$k}_v = $&step"
+  echo "vb{$k}_v = $&vb"
   let step_min_v = min(step_min_v, step)
   let vb_min_v = min(vb_min_v, vb)
   let hlow = hhigh

@@ -5,12 +5,12 @@
 * Q 15 at 915 MHz. Values are tuned on the typical schematic for the best
 * worst case of 860, 915 and 960 MHz and then held for every corner.
 .subckt nunrect_match RF RFIN VSS
-.param lcoil = 47n
+.param lcoil = 50n
 .param rcoil = {2*3.14159265*915e6*lcoil/15}
 
 LCOIL RF    RL     {lcoil}
 RCOIL RL    RFIN   {rcoil}
-XCSH  RFIN  VSS    sky130_fd_pr__cap_mim_m3_1 w=11 l=11        ; with the multiplier's 0.38 pF
+XCSH  RFIN  VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; with the multiplier's 0.38 pF
 
 * pad and wire-load estimates
 CWRF  RF    VSS    30f

@@ -10,15 +10,15 @@
 * current at the trough of P is what limits Vb, so this is deliberate.
 .subckt nunrect_stage RFIN HIN P HOUT G1 BLO BHI VSS
 XCP   P     RFIN   sky130_fd_pr__cap_mim_m3_1 w=20   l=20      ; 0.8 pF, bottom plate on RFIN
-XD1   P     G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2
-+     ad=2.03 as=4.06 pd=14.6 ps=29.2                             ; l=0.5 has a lower threshold than 0.15
-XD2   HOUT  G2     P    BHI  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2
+XD1   P     G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.2 nf=2
++     ad=2.03 as=4.06 pd=14.6 ps=29.2                             ; l=0.2 clears the lvt halo's threshold rise
+XD2   HOUT  G2     P    BHI  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.2 nf=2
 +     ad=2.03 as=4.06 pd=14.6 ps=29.2
-XREP  G1    G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6                            ; D1 replica, same l and body
+XREP  G1    G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2
++     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; D1 replica, Vb about 0.4 V at 48 nA
 XCBP  G1    HIN    sky130_fd_pr__cap_mim_m3_1 w=5    l=5       ; 50 fF
 XCB   G2    P      sky130_fd_pr__cap_mim_m3_1 w=14   l=14      ; 8x the D2 gate
-XRB   G1    G2     VSS  sky130_fd_pr__res_high_po w=0.35 l=100     ; RB*CB about 40 ns
+XRB   G1    G2     VSS  sky130_fd_pr__res_high_po w=0.35 l=100     ; 100 kohm, RB*CB about 40 ns
 
 * wire-load estimates
 CWP   P     VSS    6f
@@ -49,18 +49,17 @@ XCH5  H5    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ----------------------------------------------------------------------------
 * Auxiliary doublers and VAUX
 * ----------------------------------------------------------------------------
-* Two small stages on VSTORE drive only the feeds. VAUX must clear the top
-* replica (H5 plus Vb plus the feed's headroom) even while H5 starts above
-* VSTORE, which one stage cannot do at -10 dBm. Each first diode's gate sits
-* on its own stage output, a full aux step of compensation, because nothing
-* slower than the pump can bias it at RF start. With RF off VAUX falls below
-* VSTORE and all four diodes block.
-XCPA  PA    RFIN   sky130_fd_pr__cap_mim_m3_1 w=12   l=12
-XDA1  PA    VAUX   VSTORE VSTORE sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6
-XDA2  VAUX  GA2    PA   VSTORE sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6
-XCBA  GA2   PA     sky130_fd_pr__cap_mim_m3_1 w=7    l=7
+* One doubler on VSTORE drives only the two top feeds. VAUX must clear
+* the top replica (H5 plus Vb plus the feed's headroom). DA1's gate sits on
+* VAUX, a full aux step of compensation, because nothing slower than the
+* pump can bias it at RF start. With RF off VAUX falls below VSTORE and both
+* diodes block.
+XCPA  PA    RFIN   sky130_fd_pr__cap_mim_m3_1 w=20   l=20      ; 0.8 pF, as a main stage
+XDA1  PA    VAUX   VSTORE VSTORE sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5
++     ad=4.06 as=4.06 pd=28.6 ps=28.6                            ; VAUX 0.35 V over VSTORE at -10 dBm
+XDA2  VAUX  GA2    PA   VSTORE sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5
++     ad=4.06 as=4.06 pd=28.6 ps=28.6
+XCBA  GA2   PA     sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 XRBA  VAUX  GA2    VSS  sky130_fd_pr__res_high_po w=0.35 l=200
 XCHA  VAUX  VSS    sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 
@@ -85,8 +84,9 @@ XMN2B PBR   NBR    NR   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
 XRBM1 NR    NR1    VSS  sky130_fd_pr__res_high_po w=0.35 l=800     ; 1.5 Mohm in all
 XRBM2 NR1   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 
-* start-up: the off-current of XMSU lifts ST while NBR is dead, XMKL holds it
-* down once the loop runs
+* start-up
+* The off-current of XMSU lifts ST while NBR is dead, and XMKL holds ST down
+* once the loop runs, so the kick draws nothing after start.
 XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=2 l=0.15
 +     ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
@@ -94,9 +94,10 @@ XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* RF detector pairs and the feed mirrors. The replicas of stages 1 to 4 sit
-* below VSTORE and take their feed from it. Only stages 5 and 6 need VAUX,
-* which keeps the auxiliary doublers lightly loaded.
+* RF detector pairs and feed mirrors
+* The replicas of stages 1 to 4 sit below VSTORE and take their feed from it.
+* Only stages 5 and 6 need VAUX, which keeps the auxiliary doubler lightly
+* loaded.
 XMT   TAIL  NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
 +     ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMGA  PBA   VAUX   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -115,7 +116,10 @@ XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 XMPS  PBS   PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* feeds, 48 nA each, so that CB and the bypass charge within 2 us of RF start
+* feeds, 48 nA below VSTORE and 16 nA from VAUX
+* A few nA would do for Vb, but CB and the bypass capacitor must charge within
+* a few microseconds of RF start. The top two take a third of that, because
+* every nA from VAUX lowers it.
 XMF1  G1    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
 +     ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMF2  G2    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
@@ -124,15 +128,15 @@ XMF3  G3    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
 +     ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMF4  G4    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
 +     ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=3 l=1
-+     ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=3 l=1
-+     ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ----------------------------------------------------------------------------
 * Wells and wire loads
 * ----------------------------------------------------------------------------
-* one deep n-well island a stage, tied to the stage's own output so that
+* One deep n-well island a stage, tied to the stage's own output so that
 * neither p-well is ever forward biased against it. The parasitic diode
 * models take area and perimeter in m2 and m whatever the scale option.
 XJ1S  VSS    H1     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
@@ -146,9 +150,9 @@ XJ5L  H4     H5     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  per
 XJ5S  VSS    H5     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
 XJ6L  H5     VSTORE sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
 XJ6S  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJAS  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=100e-12 perim=40e-6
+XJAS  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
 
-* pump bottom plates (1.7% of the MIM) and spine
+* pump bottom plates (1.7% of the MIM), spine and aux nodes
 CWRF  RFIN  VSS    100f
 CWVA  VAUX  VSS    5f
 CWPA  PA    VSS    3f

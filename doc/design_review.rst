@@ -1,0 +1,121 @@
+=================================
+Nunrect design review findings
+=================================
+
+The plan was reviewed before design work by reading and hand calculation
+against the specification and its locked limits. A second reading of the
+plan added two more cases (D1 and D2 below). The table below keeps each
+finding with its severity, the change made to the circuit or the benches, and
+the run that covers it. "Result so far" names the run that gave each figure.
+All results are schematic figures at the typical corner from
+``signoff sim signoff/nunrect.toml BENCH --corner tt`` unless stated. The
+corner runs are made by ``signoff run`` in continuous integration.
+
+1. Findings
+===========
+
+The findings and their cover are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 15 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - R1
+     - The top stages need gate bias above VSTORE, and a fixed-ratio bias
+       string does not follow the threshold, so efficiency_915 falls at
+       ss_cold and output_light at ff_hot.
+     - High
+     - Each D1 gate is the node of a diode-connected replica of its diode
+       (same length and body) standing on the anode's held node and fed
+       48 nA. Each D2 gate follows its pumped anode through a 0.4 pF
+       capacitor and takes the level of its stage's D1 gate. VAUX comes from
+       an auxiliary doubler on VSTORE and feeds the top two replicas. All six
+       stages sit in isolated p-wells with bodies on their own held nodes.
+     - stages bench (row stage_step), efficiency_915 and output_light at
+       every corner
+     - efficiency_915 13.2%; stage steps and Vb in the datasheet table.
+       Corners run in CI.
+   * - R2
+     - A 20 nA one-stage limiter cannot be stable at 1 nF and fast enough at
+       0 dBm; the string's own poly adds a pole at LIMTAP.
+     - High
+     - The tail is an nfet driven by LIMTAP itself (7 nA at 1.2 V, 0.34 to
+       1.7 uA at 1.8 V). Speed-up capacitors of 1 pF and 2 pF hold the tap
+       ratio. The shunt is w=1.5 l=0.15.
+     - limiter_stability at 1 nF, 100 nF and 10 uF with 5 uA and 200 uA;
+       storage_clamp
+     - Worst phase margin 69.3 degrees (ss_cold, 1 nF, 200 uA); clamp bench
+       figure in the datasheet table.
+   * - R3
+     - The wake bench at 1.19 V starts inside the hysteresis, and a wake
+       point below 1.19 V has no EN-low state there.
+     - Medium
+     - The operating point holds the storage at 1.19 V with RF off, the run
+       releases it as RF starts, and gives no figure if EN is above 0.1 V
+       then. The range 0 wake point is aimed at 1.20 to 1.23 V.
+     - wake bench, every corner; thresholds bench
+     - Nominal wake point 1.217 V (tt), 1.217 V (ss_cold), 1.219 V (ff_hot);
+       EN at the start of RF in the datasheet table.
+   * - R4
+     - A light-load run from an empty storage costs 15 to 60 CPU minutes.
+     - Medium
+     - output_light holds VSTORE at 1.4, 1.6 and 1.8 V and reports the zero
+       crossing of the net charge current. multiplier_startup holds 0.3, 0.7
+       and 1.1 V. The from-empty start is ``make from-empty``, outside CI.
+     - light and bootstrap benches; ``make from-empty``
+     - multiplier_startup 394 to 595 nA; CPU times in the bench notes.
+   * - R5
+     - With RF off, compensated diodes would drain the storage.
+     - Medium
+     - Pairs comparing VAUX with VSTORE steer the feed current into the
+       mirrors only while RF holds VAUX above VSTORE.
+     - rfoff bench (row rfoff_draw, at most 100 nA at 1.0, 1.2 and 1.5 V)
+     - 66, 76 and 90 nA, almost all of it the rectifier's own bias.
+   * - R6
+     - EN follows VSTORE on a 1 us ramp before anything holds it low.
+     - Medium
+     - EN carries 206 fF to VSS and the buffer defaults low. Every node of
+       the comparator's signal path is a diode.
+     - enable_quiet at 1 us and 1 ms, both ranges, with a real gate on EN
+     - Highest EN 22.7 mV (ff_hot, 1 us, range 1).
+   * - R7
+     - A two-point model fit at 0.8 and 1.6 V misses the judged point.
+     - Medium
+     - To be built with the model: fit at 1.0 and 1.4 V, uncompensated
+       region apart.
+     - model_agreement
+     - Not built.
+   * - R8
+     - A model-moving fault against model_agreement is refitted away.
+     - Medium
+     - To be built with the model: the compensation-tap slip is planted
+       against model_enable.
+     - planted fault against model_enable
+     - Not built.
+   * - R9
+     - The quiescent bench in range 0 sits on the wake trip point.
+     - Medium
+     - The iq row runs in range 1, and the bench prints EN.
+     - iq bench
+     - 189.5 nA with EN at 0 V.
+   * - D1
+     - When 0 dBm charges an empty 1 nF, the limiter may have no bias until
+       the reference settles, and VSTORE passes 1.95 V.
+     - High
+     - The limiter's tail is driven by LIMTAP and it uses no reference bias,
+       so it clamps whether the reference runs or not.
+     - surge bench (row surge_clamp, at most 1.95 V, every corner)
+     - See the datasheet table.
+   * - D2
+     - A peak detector on P(6) cannot hold VAUX 0.2 to 0.3 V above VSTORE.
+     - Medium
+     - VAUX comes from an auxiliary doubler standing on VSTORE with its own
+       0.3 pF pump capacitor from RFIN.
+     - stages bench (vaux_v), rfoff bench
+     - VAUX 1.57 V with VSTORE at 1.2 V, -10 dBm.
