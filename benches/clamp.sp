@@ -17,7 +17,7 @@ CSTORE VSTORE  0       {cstore}
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = {vpreset}
 
-.tran 25p 6u 0 25p
+.tran 40p 6u 0 40p
 
 .control
 save v(vstore) v(xip.rfin) v(xip.xrect.vaux)

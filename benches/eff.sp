@@ -17,7 +17,7 @@ VHOLD  VSTORE  0       {vhold}
 RCORE  VCORE   0       600k
 CCORE  VCORE   0       1p
 
-.tran 25p 7.5u 0 25p
+.tran 40p 7.5u 0 40p
 
 .control
 save i(vhold) v(en) v(vstore) v(kfreq) v(kpav)

@@ -15,7 +15,7 @@ XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
 VHOLD  VSTORE  0       {vhold}
 CCORE  VCORE   0       1p
 
-.tran 25p 7.5u 0 25p
+.tran 40p 7.5u 0 40p
 
 .control
 save v(vstore) v(kfreq) v(xip.xrect.vaux)

@@ -1,8 +1,9 @@
 * surge.sp  Storage peak when 0 dBm charges an empty 1 nF
 * ----------------------------------------------------------------------------
 * The storage starts empty with the core disabled, so the reference and the
-* limiter come up while VSTORE rises at about 0.2 V/us. The peak must stay at
-* or below 1.95 V.
+* limiter come up while VSTORE rises. The multiplier starts uncompensated and
+* charges the 1 nF at about 50 mV/us at first, so the run lasts 40 us to take
+* VSTORE through the clamp. The peak must stay at or below 1.95 V.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
@@ -16,12 +17,13 @@ CSTORE VSTORE  0       {cstore}
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = 0
 
-.tran 25p 20u 0 25p
+.tran 40p 40u 0 40p
 
 .control
 save v(vstore)
 run
 meas tran vstore_max_v max v(vstore)
-meas tran vstore_end_v avg v(vstore) from=19u to=20u
+meas tran vstore_end_v avg v(vstore) from=39u to=40u
+meas tran cross_s when v(vstore)=1.7 rise=1
 .endc
 .end

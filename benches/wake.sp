@@ -19,7 +19,7 @@ RCORE  VCORE   0       600k
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = {vpreset}
 
-.tran 25p 10u 0 25p
+.tran 40p 10u 0 40p
 
 .control
 save v(vstore) v(en) v(vcore)

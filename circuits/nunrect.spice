@@ -1,9 +1,17 @@
-* nunrect.spice
+* ----------------------------------------------------------------------------
+* nunrect.spice  Nunrect harvester top level
+* ----------------------------------------------------------------------------
 .subckt nunrect RF VSTORE VCORE EN RANGE VREF VSS
-xmatch    RF RFIN VSS                                        nunrect_match
-xrect     RFIN VSTORE VSS                                    nunrect_rectifier
-xref      VSTORE VSS PBIAS NBIAS                             nunrect_reference
-xmon      VSTORE VSS VREF RANGE PBIAS NBIAS EN ENB LIMTAP    nunrect_monitor
-xlim      VSTORE VSS VREF LIMTAP PBIAS NBIAS                 nunrect_limiter
-xsw       VSTORE VCORE ENB                                   nunrect_switch
-.ends
+xmatch    RF      RFIN    VSS                                          nunrect_match
+xrect     RFIN    VSTORE  VSS                                          nunrect_rectifier
+xref      VSTORE  VSS     PBIAS   NBIAS                                nunrect_reference
+xmon      VSTORE  VSS     VREF    RANGE  PBIAS  NBIAS  EN  ENB  LIMTAP nunrect_monitor
+xlim      VSTORE  VSS     VREF    LIMTAP PBIAS  NBIAS                  nunrect_limiter
+xsw       VSTORE  VCORE   ENB                                          nunrect_switch
+
+* wire-load estimates between blocks
+CWPB      PBIAS   VSS     5f
+CWNB      NBIAS   VSS     5f
+CWLT      LIMTAP  VSS     4f
+CWEB      ENB     VSS     4f
+.ends nunrect

@@ -47,7 +47,7 @@ XCH4  H4    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCH5  H5    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ----------------------------------------------------------------------------
-* Auxiliary doublers and VAUX
+* Auxiliary doubler and VAUX
 * ----------------------------------------------------------------------------
 * One doubler on VSTORE drives only the two top feeds. VAUX must clear
 * the top replica (H5 plus Vb plus the feed's headroom). DA1's gate sits on
@@ -66,7 +66,7 @@ XCHA  VAUX  VSS    sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 * ----------------------------------------------------------------------------
 * Feed bias
 * ----------------------------------------------------------------------------
-* A weak-inversion beta multiplier on VSTORE (K=2, about 16 nA a branch) sets
+* A weak-inversion beta multiplier on VSTORE (K=2, about 8 nA a branch) sets
 * the feed current, so Vb follows each diode's own threshold rather than a
 * fixed share of VSTORE. Pairs comparing VAUX with VSTORE steer that current
 * into the feed mirrors only while RF holds VAUX above VSTORE. With RF off it
@@ -81,57 +81,61 @@ XMN2A PBR   NBR    NR   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
 +     ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMN2B PBR   NBR    NR   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
 +     ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRBM1 NR    NR1    VSS  sky130_fd_pr__res_high_po w=0.35 l=800     ; 1.5 Mohm in all
-XRBM2 NR1   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
+XRBM1 NR    NR1    VSS  sky130_fd_pr__res_high_po w=0.35 l=800     ; 3 Mohm in all
+XRBM2 NR1   NR2    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
+XRBM3 NR2   NR3    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
+XRBM4 NR3   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 
 * start-up
 * The off-current of XMSU lifts ST while NBR is dead, and XMKL holds ST down
 * once the loop runs, so the kick draws nothing after start.
-XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+     ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; weak, or it wins over XMKL at 70 C
+XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RF detector pairs and feed mirrors
 * The replicas of stages 1 to 4 sit below VSTORE and take their feed from it.
 * Only stages 5 and 6 need VAUX, which keeps the auxiliary doubler lightly
-* loaded.
-XMT   TAIL  NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
-+     ad=1.16 as=1.16 pd=8.6 ps=8.6
+* loaded. Each pair carries 4 nA, which with the beta multiplier's own 16 nA
+* is all that the bias draws from the storage with RF off. The feeds are 12
+* and 4 times the mirror diodes.
+XMT   TAIL  NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
++     ad=0.58 as=0.58 pd=4.6 ps=4.6                              ; half a branch, 4 nA
 XMGA  PBA   VAUX   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMGB  VSTORE VSTORE TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMPD  PBA   PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XMPD  PBA   PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-XMTS  TAILS NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2
-+     ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMTS  TAILS NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
++     ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMGAS PBS   VAUX   TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMPS  PBS   PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XMPS  PBS   PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * feeds, 48 nA below VSTORE and 16 nA from VAUX
 * A few nA would do for Vb, but CB and the bypass capacitor must charge within
 * a few microseconds of RF start. The top two take a third of that, because
 * every nA from VAUX lowers it.
-XMF1  G1    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
-+     ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMF2  G2    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
-+     ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMF3  G3    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
-+     ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMF4  G4    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=3 l=1
-+     ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF1  G1    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
++     ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMF2  G2    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
++     ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMF3  G3    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
++     ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMF4  G4    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
++     ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++     ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++     ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ----------------------------------------------------------------------------
 * Wells and wire loads

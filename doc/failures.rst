@@ -11,13 +11,18 @@ the schematic at the typical corner unless a corner is named.
 
 1.1 Top stage starved of compensation
 -------------------------------------
-With every feed on VAUX, the first auxiliary doubler could not hold VAUX more
-than about 0.1 V above VSTORE once six feeds drew from it. The top replica's
-gate (H5 plus Vb) then sat above VAUX, H5 was pumped above VSTORE and stage 6
-stayed uncompensated, which left 6% efficiency. The replicas of stages 1 to 4
+With every feed on VAUX, the auxiliary doubler could not hold VAUX more than
+about 0.1 V above VSTORE once six feeds drew from it. The top replica's gate
+(H5 plus Vb) then sat above VAUX, H5 was pumped above VSTORE and stage 6
+stayed uncompensated, which left 6% efficiency. Two and three small
+auxiliary stages in series did no better, because their uncompensated diodes
+pass almost nothing at the -14 dBm amplitude. The replicas of stages 1 to 4
 now take their feeds from VSTORE through a second gated mirror, only stages 5
-and 6 draw on VAUX, and the auxiliary doubler has w=5 diodes and 0.3 pF of
-pump capacitance. VAUX now settles near 1.57 V with VSTORE at 1.2 V.
+and 6 draw on VAUX (16 nA each), and the auxiliary doubler has diodes and a
+pump capacitor as large as a main stage's. At -10 dBm and 1.2 V this raised
+the multiplier's output from 11.2 to 12.9 uA in a scratch run, and at
+-14 dBm and 1.5 V from 0.3 to 1.2 uA. The top stage is still the least
+compensated (see the stages bench).
 
 1.2 Compensation too slow to start
 ----------------------------------
@@ -59,3 +64,145 @@ diodes.
 A pfet_01v8 of w=1 l=4 needs about 0.87 V of source-gate voltage at 8 nA, so
 the rectifier's beta multiplier could not run below about 1 V. Its PMOS and
 all feed mirrors are pfet_01v8_lvt, which need about 0.3 V.
+
+1.8 Start-up device winning at 70 C
+-----------------------------------
+The rectifier's beta multiplier was started by the off-current of a w=2
+l=0.15 pfet pulling its kick node up. At ff_hot that current beat the kill
+device, the kick stayed on and fed the loop continuously. The pull-up is now
+w=0.42 l=0.5 and the kill device w=1 l=0.5, and the kick node sits at 10 uV
+once the loop runs at tt, ss and ff (operating point, scratch run).
+
+1.9 Draw with RF off at the fast, hot corner
+--------------------------------------------
+With RF off the rectifier drew 138 to 179 nA at ff_hot, over the 100 nA
+budget. Two causes were found in an operating point at ff, 70 C and 1.5 V:
+the bias currents grow about 1.6 times from tt, and the off-current of the
+lvt feed PMOS (about 3 nA each) biases the replicas to Vb of 0.23 to 0.27 V,
+so the first stage's diodes pass 49 nA. The beta multiplier now runs at 8 nA
+a branch, the detector pairs at 4 nA, and the feeds take their current from
+larger mirror ratios. The same operating point now draws 100 nA, so the row
+still has no margin at ff_hot (see signoff/pending).
+
+2. Reference
+============
+
+2.1 Ringing supply current
+--------------------------
+Under trapezoidal integration the reference's supply current alternated
+between 36 and 44 nA from sample to sample. The startup bench uses gear
+integration.
+
+2.2 Start-up that never released at ss_cold
+-------------------------------------------
+With eight pull-up devices, the narrow-width effect made the w=0.42 pfets
+2.8 times stronger than their W/L suggests. The pull-down to pull-up ratio
+fell to 0.8 at ss, START stayed high and the kick held PBIAS at 0 V. Eighteen
+devices give a ratio of about 2 at ss and 5 at ff.
+
+2.3 Latch at ff_hot with an hvt pull-up
+---------------------------------------
+The ratio collapses in strong inversion and the circuit latched at 1.8 uA
+with the kick on. The pull-up now uses the same pfet type as the unit.
+
+2.4 No start without the kick capacitor
+---------------------------------------
+At the dead point the sense currents are picoamperes and lose to junction
+leakage, so the reference stayed dead for 100 us at tt and ss_cold even on a
+1 ms ramp. An 8 fF MIM from START to VSTORE lifts START on a rising rail.
+
+2.5 Bias unit needs about 1 V of gate drive
+-------------------------------------------
+The unit pfet_01v8 (w=1 l=4) of the bias interface needs 0.94 V of
+source-gate voltage at 20 nA at tt and 1.0 V at ss, 0 C. At ss_cold's 0.95 V
+the reference is supply limited at 5.3 nA, and the monitor's comparator runs
+on 8 nA at 1.0 V. The reference still starts and the thresholds hold, but the
+unit device of the bias interface is a choice to revisit (see
+signoff/pending).
+
+3. Monitor
+==========
+
+3.1 No headroom with narrow PMOS loads
+--------------------------------------
+A pfet_01v8 load of w=1 l=4 needs about 0.9 V Vsg at 10 nA, which left the
+input pair 15 mV of drain-source voltage at 1.1 V. The loads are now w=16
+l=0.5 (0.75 V at ss_cold) and the pair is regular-Vt, which keeps the tail
+near 0.1 V.
+
+3.2 EN chattered at the wake point
+----------------------------------
+The charge kick of the tap gates (about 8 mV on TAP) and the VSTORE dip when
+the switch closes flipped the comparator back, so sleep read 1.22 V. The tap
+gates now have their own inverter, and a 2 nA hold current from PBIAS that
+stops when EN rises gives about 9 mV of hysteresis at the tap.
+
+3.3 Narrow PMOS gave more current, not less
+-------------------------------------------
+A w=0.5 l=4 pfet gave 21 nA, more than the w=1 unit, through the narrow-width
+effect. Fractional currents now use series stacks of w=1 l=20.
+
+3.4 EN latched high during reference start-up
+---------------------------------------------
+In the first comparator the first-stage output rode up with VSTORE through
+the 136 fF gate of the second stage. When NBIAS overshot to 0.585 V during
+reference start-up, EN pulsed to 1.08 V and latched in the sleep-tap state
+on the 1 us ramp. Every node of the present comparator's signal path is a
+diode, so nothing is left floating while the bias comes up.
+
+3.5 EN at 0.28 V at ff_hot during reference start-up
+----------------------------------------------------
+The comparator output sat near 0.6 VSTORE for a few microseconds and a
+balanced inverter passed it through. The EN inverter now has a weak pull-up
+(pfet w=0.42 l=0.5).
+
+3.6 Threshold depended on the ramp rate
+---------------------------------------
+On 8 nA at ss_cold and 1.0 V the comparator read sleep0 17 mV low on a
+0.1 V/ms ramp. The thresholds bench now falls at 25 V/s through the sleep
+window, which reads about 4 mV low at ss_cold and under 1 mV elsewhere.
+
+4. Limiter and switch
+=====================
+
+4.1 Clamp near 1.93 V instead of 1.80 V
+---------------------------------------
+Mirror copies sized by width (w=0.5 against w=1) put about 45 mV of
+systematic offset at the tap through the narrow-width effect of pfet_01v8.
+Every ratio is now built from identical unit devices.
+
+4.2 Phase margin of 14 to 31 degrees at 1 nF and 200 uA
+------------------------------------------------------
+Output devices at l=1 made the output resistance so high that the gate pole
+fell below the crossover. The mirrors and output devices are now l=0.3 and
+the shunt w=1.5, for a worst margin of 69 degrees. A series RC on the gate
+was tried first and dropped, because the crossover moves from about 5 Hz to
+1.4 MHz across the six loop conditions and no single zero covers them.
+
+4.3 Overshoot from an empty storage
+-----------------------------------
+On a fast charge the tap lagged, partly through the amplifier's 27 fF input
+load, and VSTORE peaked at 1.949 to 1.962 V at ss_cold in a scratch run. A
+13.5 fF MIM from VSTORE to LIMTAP balances that load.
+
+4.4 Switch leakage
+------------------
+At l=0.15 the pfet_01v8 leaks about 1.6 nA per 10 um at 1.95 V through DIBL.
+The switch is drawn at l=0.17, which cuts that about a hundred times for 40%
+more on-resistance.
+
+5. Benches
+==========
+
+5.1 Parameters used only inside expressions
+-------------------------------------------
+signoff refuses a deck that never uses an "at" parameter on its own, and it
+does not see one that appears only inside an expression or a nested brace.
+Each deck copies such a parameter into a local one first (for example
+``.param pdbm = {pin_dbm}``).
+
+5.2 Control-language names
+--------------------------
+In ngspice's control language a variable name runs on through dots, so
+``x$k.g2`` reads the variable ``k.g2``. The decks write ``x{$k}.g2``. A
+``>`` inside a ``let`` line is a redirection, so the loop bench uses ``gt``.
