@@ -9,6 +9,7 @@
 
 .param pdbm = {pin_dbm}
 .param rsel = 1
+.param trf  = 0
 .include common/rf.inc
 .include common/ports.inc
 

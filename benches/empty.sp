@@ -10,6 +10,7 @@
 .param pdbm = -14
 .param freq = 915e6
 .param rsel = 0
+.param trf  = 0
 .include common/rf.inc
 .include common/ports.inc
 

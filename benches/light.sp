@@ -10,6 +10,7 @@
 .param pdbm  = {pin_dbm}
 .param rsel  = 1
 .param vhold = 1.4
+.param trf  = 0
 .include common/rf.inc
 .include common/ports.inc
 

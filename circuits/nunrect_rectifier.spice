@@ -87,13 +87,17 @@ XRBM3 NR2   NR3    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 XRBM4 NR3   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 
 * start-up
-* The off-current of XMSU lifts ST while NBR is dead, and XMKL holds ST down
-* once the loop runs, so the kick draws nothing after start.
-XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; weak, or it wins over XMKL at 70 C
+* The bias only matters while RF is present, so the kick comes from VAUX.
+* CST couples VAUX's rise at RF start onto ST, and the off-current of XMSU
+* from VAUX holds ST up on a slow rise. XMST then feeds NBR until XMKL, once
+* the loop runs, pulls ST down. At 70 C the off-current of XMSU is still far
+* below what XMKL sinks.
+XCST  ST    VAUX   sky130_fd_pr__cap_mim_m3_1 w=3    l=3       ; 20 fF against a few fF on ST
+XMSU  ST    VAUX   VAUX VAUX sky130_fd_pr__pfet_01v8 w=1 l=0.15
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RF detector pairs and feed mirrors
