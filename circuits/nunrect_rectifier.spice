@@ -93,8 +93,8 @@ XRBM4 NR3   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 * the loop runs, pulls ST down. At 70 C the off-current of XMSU is still far
 * below what XMKL sinks.
 XCST  ST    VAUX   sky130_fd_pr__cap_mim_m3_1 w=3    l=3       ; 20 fF against a few fF on ST
-XMSU  ST    VAUX   VAUX VAUX sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMSU  ST    VAUX   VAUX VAUX sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5

@@ -1,0 +1,39 @@
+=====================================
+Attempts on the stage_step row
+=====================================
+
+The row asks every stage to take at least 0.05 V with VSTORE held at 1.0,
+1.2, 1.5 and 1.8 V at -10 and -14 dBm. The top stage is the one that misses,
+because its replica gate (H5 plus Vb) must sit above VSTORE and only VAUX can
+feed it. Each attempt below was a scratch ngspice run of the multiplier and
+match at tt, 27 C, schematic, with VSTORE held, averaged over 200 periods
+after 7 us. iout is the multiplier's output current.
+
+1. Attempts
+===========
+
+The attempts made so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What was tried
+     - -10 dBm, 1.2 V held
+     - -14 dBm, 1.5 V held
+   * - One auxiliary doubler (w=5 diodes, 0.3 pF pump), stages 4 to 6 fed
+       from VAUX at 16 nA
+     - iout 9.41 uA, VAUX 1.343 V, Vb of stage 6 0.146 V
+     - iout 0.10 uA, VAUX 1.537 V, Vb of stage 6 0.037 V
+   * - Two and three small auxiliary doublers in series (w=2, 0.15 pF each)
+     - iout 8.99 and 8.97 uA, VAUX 1.335 V, Vb of stage 6 0.136 V
+     - iout 0.04 and 0.06 uA, VAUX 1.537 V, Vb of stage 6 0.017 and 0.022 V
+   * - One auxiliary doubler as large as a main stage (w=14, 0.8 pF), stages
+       5 and 6 fed from VAUX at 16 nA
+     - iout 12.87 uA, VAUX 1.560 V, Vb of stage 6 0.405 V
+     - iout 1.22 uA, VAUX 1.650 V, Vb of stage 6 0.149 V
+
+The third attempt is the present circuit. In ``signoff run`` it gives stage
+steps of at least 0.13 V at -10 dBm at tt and ff_hot, but 0.015 to 0.047 V
+for stage 6 at -14 dBm at tt and a negative step at ss_cold, so the row
+stays pending.

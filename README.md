@@ -49,13 +49,45 @@ The IP has the following ports.
 
 ## 3. Results
 
-The table below holds the figures of the current schematic. Each names its
-bench, corner and netlist. The figures at every corner come from the whole
-sign-off run; `signoff/pending` lists every row not yet met, with its figure,
-and every part not built yet. Nothing is drawn yet, so no figure is from an
-extracted netlist.
+Nothing is drawn yet, so every figure below is from the schematic, and the
+rows that the specification judges on the extracted core are not signed off
+by these figures. The figures come from `signoff run signoff/nunrect.toml`
+at the tt, ss_cold and ff_hot corners. "Worst" is the worst corner and
+condition of the row, and `signoff/pending` lists every row not yet met, with
+its figure, and every part not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| efficiency_915 | at least 12% | 13.2% | ss_cold, 915 MHz, schematic (15.9% at tt) |
+| efficiency_band | at least 7% | 10.8% | ss_cold, 960 MHz, schematic |
+| efficiency_stretch | at least 20% (stretch) | 15.9% | tt, 915 MHz, schematic |
+| output_light | at least 1.5 V | 1.61 V | ff_hot, schematic |
+| multiplier_startup | at least 10 nA | 455 nA | ss_cold, 1.1 V held, schematic |
+| storage_clamp | at most 1.95 V | 1.833 V | ss_cold, schematic |
+| enable_rise | at most 5 us | 2.49 us | ss_cold, schematic (1.98 us at tt, 1.65 us at ff_hot) |
+| main_function_tt | at least 1.14 V | 1.831 V | tt, schematic |
+| main_function | at least 1.14 V | 1.812 V | ff_hot, schematic |
+| enable_quiet | at most 0.1 V | 22.7 mV | ff_hot, 1 us ramp, range 1, schematic |
+| wake_range0 | 1.14 to 1.26 V | 1.193 to 1.244 V | 30 samples at each corner, schematic |
+| sleep_range0 | 0.95 to 1.05 V | 0.982 to 1.022 V | 30 samples at each corner, schematic |
+| wake_range1 | 1.425 to 1.575 V | 1.486 to 1.550 V | 30 samples at each corner, schematic |
+| sleep_range1 | 1.1875 to 1.3125 V | 1.227 to 1.275 V | 30 samples at each corner, schematic |
+| iq | at most 500 nA | 189.5 nA | tt, 1.2 V, range 1, schematic |
+| limiter_stability | at least 45 degrees | 69.3 degrees | ss_cold, 1 nF, 200 uA, schematic |
+| reference_startup | at most 50 us | 26.3 us | ss_cold, 1 us ramp, schematic |
+| model_enable, model_agreement | at most 30 us, at most 15% | not built | |
+
+The project adds rows of its own, with the following figures from the same
+run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| rfoff_draw | at most 100 nA | 99.7 nA | ff_hot, 1.5 V, schematic |
+| device_voltage | at most 1.95 V | 1.52 V | tt, 0 dBm, schematic |
+| surge_clamp | at most 1.95 V | 1.865 V | ss_cold, empty 1 nF at 0 dBm, schematic |
+| stage_step | at least 0.05 V | -0.084 V | ss_cold, -14 dBm, 1.0 V held, schematic (pending) |
+| reference_draw | at most 45 nA | 39.2 nA | tt, schematic |
+
 
 ## 4. Use
 
