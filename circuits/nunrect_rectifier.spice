@@ -11,13 +11,13 @@
 .subckt nunrect_stage RFIN HIN P HOUT G1 BLO BHI VSS
 XCP   P     RFIN   sky130_fd_pr__cap_mim_m3_1 w=20   l=20      ; 0.8 pF, bottom plate on RFIN
 XD1   P     G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.2 nf=2
-+     ad=2.03 as=4.06 pd=14.6 ps=29.2                             ; l=0.2 clears the lvt halo's threshold rise
++     ad=2.03 as=4.06 pd=14.6 ps=29.2                             ; best conversion of l=0.2 to 0.5
 XD2   HOUT  G2     P    BHI  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.2 nf=2
 +     ad=2.03 as=4.06 pd=14.6 ps=29.2
 XREP  G1    G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; D1 replica, Vb about 0.4 V at 48 nA
++     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; D1 replica, Vb about 0.45 V at 48 nA (tt)
 XCBP  G1    HIN    sky130_fd_pr__cap_mim_m3_1 w=5    l=5       ; 50 fF
-XCB   G2    P      sky130_fd_pr__cap_mim_m3_1 w=14   l=14      ; 8x the D2 gate
+XCB   G2    P      sky130_fd_pr__cap_mim_m3_1 w=14   l=14      ; about 13x the D2 gate
 XRB   G1    G2     VSS  sky130_fd_pr__res_high_po w=0.35 l=100     ; 100 kohm, RB*CB about 40 ns
 
 * wire-load estimates

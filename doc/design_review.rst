@@ -4,7 +4,8 @@ Nunrect design review findings
 
 The plan was reviewed before design work by reading and hand calculation
 against the specification and its locked limits. A second reading of the
-plan added two more cases (D1 and D2 below). The table below keeps each
+plan added two more cases (D1 and D2 below). Both are kept as rows of the
+project's own configuration. The table below keeps each
 finding with its severity, the change made to the circuit or the benches, and
 the run that covers it. "Result so far" names the run that gave each figure.
 All results are schematic figures at the typical corner from
@@ -39,8 +40,10 @@ The findings and their cover are as follows.
        stages sit in isolated p-wells with bodies on their own held nodes.
      - stages bench (row stage_step), efficiency_915 and output_light at
        every corner
-     - efficiency_915 13.2%; stage steps and Vb in the datasheet table.
-       Corners run in CI.
+     - efficiency_915 13.2% at ss_cold, 15.8% at tt. At -10 dBm every
+       stage steps at least 0.13 V at tt and ff_hot. At -14 dBm stage 6
+       steps only 0.015 to 0.047 V at tt and goes negative at ss_cold, so
+       stage_step stays pending. output_light 1.61 V (ss_cold).
    * - R2
      - A 20 nA one-stage limiter cannot be stable at 1 nF and fast enough at
        0 dBm; the string's own poly adds a pole at LIMTAP.
@@ -50,8 +53,8 @@ The findings and their cover are as follows.
        ratio. The shunt is w=1.5 l=0.15.
      - limiter_stability at 1 nF, 100 nF and 10 uF with 5 uA and 200 uA;
        storage_clamp
-     - Worst phase margin 69.3 degrees (ss_cold, 1 nF, 200 uA); clamp bench
-       figure in the datasheet table.
+     - Worst phase margin 69.3 degrees (ss_cold, 1 nF, 200 uA); highest
+       VSTORE 1.834 V (ss_cold).
    * - R3
      - The wake bench at 1.19 V starts inside the hysteresis, and a wake
        point below 1.19 V has no EN-low state there.
@@ -60,8 +63,11 @@ The findings and their cover are as follows.
        releases it as RF starts, and gives no figure if EN is above 0.1 V
        then. The range 0 wake point is aimed at 1.20 to 1.23 V.
      - wake bench, every corner; thresholds bench
-     - Nominal wake point 1.217 V (tt), 1.217 V (ss_cold), 1.219 V (ff_hot);
-       EN at the start of RF in the datasheet table.
+     - Nominal wake point 1.217 V (tt), 1.217 V (ss_cold), 1.219 V (ff_hot).
+       With an operating-point preset the ff_hot run started with EN high,
+       so the bench now raises the storage by a ramp; EN is then below
+       30 nV at the start of RF at every corner and enable_rise reads 1.71
+       to 2.50 us.
    * - R4
      - A light-load run from an empty storage costs 15 to 60 CPU minutes.
      - Medium
@@ -69,14 +75,16 @@ The findings and their cover are as follows.
        crossing of the net charge current. multiplier_startup holds 0.3, 0.7
        and 1.1 V. The from-empty start is ``make from-empty``, outside CI.
      - light and bootstrap benches; ``make from-empty``
-     - multiplier_startup 394 to 595 nA; CPU times in the bench notes.
+     - multiplier_startup at least 418 nA (ss_cold, 1.1 V); the tt run of
+       ``make from-empty`` is recorded in the bench notes.
    * - R5
      - With RF off, compensated diodes would drain the storage.
      - Medium
      - Pairs comparing VAUX with VSTORE steer the feed current into the
        mirrors only while RF holds VAUX above VSTORE.
      - rfoff bench (row rfoff_draw, at most 100 nA at 1.0, 1.2 and 1.5 V)
-     - 66, 76 and 90 nA, almost all of it the rectifier's own bias.
+     - 99.7 nA at ff_hot and 1.5 V, 35 nA at tt; the margin at ff_hot is
+       small (see the failure notes).
    * - R6
      - EN follows VSTORE on a 1 us ramp before anything holds it low.
      - Medium
@@ -111,11 +119,13 @@ The findings and their cover are as follows.
      - The limiter's tail is driven by LIMTAP and it uses no reference bias,
        so it clamps whether the reference runs or not.
      - surge bench (row surge_clamp, at most 1.95 V, every corner)
-     - See the datasheet table.
+     - Highest VSTORE 1.877 V (ss_cold); VSTORE passes 1.7 V 27 to 30 us
+       after RF starts.
    * - D2
      - A peak detector on P(6) cannot hold VAUX 0.2 to 0.3 V above VSTORE.
      - Medium
      - VAUX comes from an auxiliary doubler standing on VSTORE with its own
        0.3 pF pump capacitor from RFIN.
      - stages bench (vaux_v), rfoff bench
-     - VAUX 1.57 V with VSTORE at 1.2 V, -10 dBm.
+     - VAUX 1.56 V with VSTORE held at 1.2 V at -10 dBm (tt), 1.36 V at
+       -14 dBm.

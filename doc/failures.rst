@@ -56,7 +56,7 @@ the schematic now gives them so.
 ---------------------------------------------
 A 0.17 pF coupling capacitor against the gate of a w=20 diode passed only 63%
 of the pumped swing and the multiplier delivered nothing at 1.2 V. The
-coupling capacitor is now 0.4 pF, about eight times the gate of the w=14
+coupling capacitor is now 0.4 pF, about 13 times the gate of the w=14, l=0.2
 diodes.
 
 1.7 Bias PMOS too high in threshold for a low rail
@@ -191,8 +191,25 @@ At l=0.15 the pfet_01v8 leaks about 1.6 nA per 10 um at 1.95 V through DIBL.
 The switch is drawn at l=0.17, which cuts that about a hundred times for 40%
 more on-resistance.
 
+1.10 Rectifier bias dead after a slow rise
+------------------------------------------
+With the weakened start-up pull-up, the rectifier's beta multiplier did not
+start when the wake bench raised the storage by a ramp. The compensation
+then never came up and EN rose 7.2 us after RF start at tt. The kick now
+comes from VAUX, which rises by about 1 V when RF starts: a 20 fF capacitor
+couples that rise onto the kick node. EN now rises 1.65 to 2.50 us after RF
+start across the corners.
+
 5. Benches
 ==========
+
+5.0 Operating point inside the hysteresis
+-----------------------------------------
+The wake bench first preset the storage at 1.19 V through the operating
+point. Inside the hysteresis both EN states solve, and at ff_hot the
+operating point chose EN high, so the run gave no figure. The bench now
+raises the storage from 0 V by a 10 us ramp through a bench switch and opens
+the switch as RF starts.
 
 5.1 Parameters used only inside expressions
 -------------------------------------------

@@ -33,40 +33,26 @@ level `nunrect` (ports RF VSTORE VCORE EN RANGE VREF VSS) is
 | nunrect_limiter | `circuits/nunrect_limiter.spice` | one-stage amplifier with a tail driven by LIMTAP, nfet_01v8 shunt |
 | nunrect_switch | `circuits/nunrect_switch.spice` | pfet_01v8 load switch, w=48 l=0.17 |
 
-## 2. Ports
-
-The IP has the following ports.
-
-| Port | Direction | Function |
-|---|---|---|
-| RF | input | antenna, -14 to 0 dBm available, 50 ohm |
-| VSTORE | inout | storage capacitor and supply of the IP |
-| VCORE | output | core rail, VSTORE through the load switch while EN is high |
-| EN | output | core enable, high between wake and sleep |
-| RANGE | input | VSS for range 0 (wake 1.2 V, sleep 1.0 V), VSTORE for range 1 (wake 1.5 V, sleep 1.25 V) |
-| VREF | input | 0.6 V from the bench, gate load only |
-| VSS | ground | substrate and ground |
-
-## 3. Results
+## 2. Results
 
 Nothing is drawn yet, so every figure below is from the schematic, and the
 rows that the specification judges on the extracted core are not signed off
-by these figures. The figures come from `signoff run signoff/nunrect.toml`
-at the tt, ss_cold and ff_hot corners. "Worst" is the worst corner and
+by these figures. The figures come from one whole `signoff run signoff/nunrect.toml`
+on a clean clone, at the tt, ss_cold and ff_hot corners. "Worst" is the worst corner and
 condition of the row, and `signoff/pending` lists every row not yet met, with
 its figure, and every part not built yet.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| efficiency_915 | at least 12% | 13.2% | ss_cold, 915 MHz, schematic (15.9% at tt) |
-| efficiency_band | at least 7% | 10.8% | ss_cold, 960 MHz, schematic |
-| efficiency_stretch | at least 20% (stretch) | 15.9% | tt, 915 MHz, schematic |
-| output_light | at least 1.5 V | 1.61 V | ff_hot, schematic |
-| multiplier_startup | at least 10 nA | 455 nA | ss_cold, 1.1 V held, schematic |
-| storage_clamp | at most 1.95 V | 1.833 V | ss_cold, schematic |
-| enable_rise | at most 5 us | 2.49 us | ss_cold, schematic (1.98 us at tt, 1.65 us at ff_hot) |
+| efficiency_915 | at least 12% | 13.2% | ss_cold, 915 MHz, schematic (15.8% at tt) |
+| efficiency_band | at least 7% | 10.7% | ss_cold, 960 MHz, schematic |
+| efficiency_stretch | at least 20% (stretch) | 15.8% | tt, 915 MHz, schematic |
+| output_light | at least 1.5 V | 1.61 V | ss_cold, schematic |
+| multiplier_startup | at least 10 nA | 418 nA | ss_cold, 1.1 V held, schematic |
+| storage_clamp | at most 1.95 V | 1.834 V | ss_cold, schematic |
+| enable_rise | at most 5 us | 2.50 us | ss_cold, schematic (1.99 us at tt, 1.71 us at ff_hot) |
 | main_function_tt | at least 1.14 V | 1.831 V | tt, schematic |
-| main_function | at least 1.14 V | 1.812 V | ff_hot, schematic |
+| main_function | at least 1.14 V | 1.801 V | ff_hot, schematic |
 | enable_quiet | at most 0.1 V | 22.7 mV | ff_hot, 1 us ramp, range 1, schematic |
 | wake_range0 | 1.14 to 1.26 V | 1.193 to 1.244 V | 30 samples at each corner, schematic |
 | sleep_range0 | 0.95 to 1.05 V | 0.982 to 1.022 V | 30 samples at each corner, schematic |
@@ -84,12 +70,11 @@ run.
 |---|---|---|---|
 | rfoff_draw | at most 100 nA | 99.7 nA | ff_hot, 1.5 V, schematic |
 | device_voltage | at most 1.95 V | 1.52 V | tt, 0 dBm, schematic |
-| surge_clamp | at most 1.95 V | 1.865 V | ss_cold, empty 1 nF at 0 dBm, schematic |
-| stage_step | at least 0.05 V | -0.084 V | ss_cold, -14 dBm, 1.0 V held, schematic (pending) |
+| surge_clamp | at most 1.95 V | 1.877 V | ss_cold, empty 1 nF at 0 dBm, schematic |
+| stage_step | at least 0.05 V | -0.085 V | ss_cold, -14 dBm, 1.0 V held, schematic (pending) |
 | reference_draw | at most 45 nA | 39.2 nA | tt, schematic |
 
-
-## 4. Use
+## 3. Use
 
 Two commands cover normal work.
 
@@ -101,6 +86,20 @@ Two commands cover normal work.
 `make from-empty` runs the start from an empty storage at -14 dBm at each
 corner. It takes about 100 us of carrier a corner and is kept out of
 continuous integration.
+
+## 4. Ports
+
+The IP has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| RF | input | antenna, -14 to 0 dBm available, 50 ohm |
+| VSTORE | inout | storage capacitor and supply of the IP |
+| VCORE | output | core rail, VSTORE through the load switch while EN is high |
+| EN | output | core enable, high between wake and sleep |
+| RANGE | input | VSS for range 0 (wake 1.2 V, sleep 1.0 V), VSTORE for range 1 (wake 1.5 V, sleep 1.25 V) |
+| VREF | input | 0.6 V from the bench, gate load only |
+| VSS | ground | substrate and ground |
 
 ## 5. Tools
 
@@ -121,4 +120,5 @@ patch, rsync) and then calls `make test`. The locked limits are copied into
 
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `benches/README.rst`: what each bench does and what it costs.
+- `benches/README.rst`: what each bench does, what it costs, and the record of the from-empty run.
+- `doc/attempts/stage_step.rst`: the attempts made on the stage_step row.
