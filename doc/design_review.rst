@@ -41,9 +41,10 @@ The findings and their cover are as follows.
      - stages bench (row stage_step), efficiency_915 and output_light at
        every corner
      - efficiency_915 13.2% at ss_cold, 15.8% at tt. At -10 dBm every
-       stage steps at least 0.13 V at tt and ff_hot. At -14 dBm stage 6
-       steps only 0.015 to 0.047 V at tt and goes negative at ss_cold, so
-       stage_step stays pending. output_light 1.61 V (ss_cold).
+       stage steps at least 0.14 V at tt and ff_hot. At -14 dBm and tt
+       stage 6 steps only 0.027 to 0.055 V, and at ss_cold stage 4, fed
+       from VSTORE, goes negative (-0.085 V) at 1.0 V held, so stage_step
+       stays pending. output_light 1.61 V (ss_cold).
    * - R2
      - A 20 nA one-stage limiter cannot be stable at 1 nF and fast enough at
        0 dBm; the string's own poly adds a pole at LIMTAP.

@@ -21,8 +21,9 @@ now take their feeds from VSTORE through a second gated mirror, only stages 5
 and 6 draw on VAUX (16 nA each), and the auxiliary doubler has diodes and a
 pump capacitor as large as a main stage's. At -10 dBm and 1.2 V this raised
 the multiplier's output from 11.2 to 12.9 uA in a scratch run, and at
--14 dBm and 1.5 V from 0.3 to 1.2 uA. The top stage is still the least
-compensated (see the stages bench).
+-14 dBm and 1.5 V from 0.3 to 1.2 uA. At -14 dBm and tt the top stage is
+still the least compensated, and at ss_cold with 1.0 to 1.2 V held stage 4,
+fed from VSTORE, is starved instead (stages bench, signoff/pending).
 
 1.2 Compensation too slow to start
 ----------------------------------

@@ -34,6 +34,8 @@ The attempts made so far are listed below.
      - iout 1.22 uA, VAUX 1.650 V, Vb of stage 6 0.149 V
 
 The third attempt is the present circuit. In ``signoff run`` it gives stage
-steps of at least 0.13 V at -10 dBm at tt and ff_hot, but 0.015 to 0.047 V
-for stage 6 at -14 dBm at tt and a negative step at ss_cold, so the row
-stays pending.
+steps of at least 0.14 V at -10 dBm at tt and ff_hot. At -14 dBm and tt,
+stage 6 steps only 0.027 to 0.055 V with 1.0 to 1.5 V held. At ss_cold the
+worst stage is stage 4 (-0.085 V at -14 dBm and -0.079 V at -10 dBm, both
+with 1.0 V held): its replica is fed from VSTORE, and H3 plus Vb then comes
+too close to VSTORE for the feed. The row stays pending.
