@@ -6,7 +6,7 @@ CONFIG  := signoff/nunrect.toml
 OFFLINE := benches/offline.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: harvest test unit signoff pending from-empty clean
+.PHONY: harvest test unit signoff pending from-empty convergence clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest:
@@ -30,6 +30,18 @@ from-empty:
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(OFFLINE) empty --corner $$corner || exit 1; \
 	done
+
+# RF benches at half their step and with every settle 3 us longer, outside CI
+RF_BENCHES  := eff light bootstrap clamp wake stages surge
+CONVERGENCE := $(foreach timing,half long,$(foreach corner,$(CORNERS),\
+               $(foreach bench,$(RF_BENCHES),build/convergence/$(timing)/$(corner)/$(bench))))
+
+convergence: $(CONVERGENCE)
+
+build/convergence/%:
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim $(CONFIG) $(notdir $@) --corner $(word 4,$(subst /, ,$@)) \
+	    -D timing=$(word 3,$(subst /, ,$@)) --out $@ > $@.log
 
 clean:
 	rm -rf build

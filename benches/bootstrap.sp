@@ -2,13 +2,14 @@
 * ----------------------------------------------------------------------------
 * With VSTORE held low the compensation has no bias of its own and the
 * multiplier must charge the storage uncompensated, then bring its own bias
-* up. The net charge current is averaged over 200 periods after 7 us.
+* up. The net charge current is averaged over 200 periods after the settle.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm = {pin_dbm}
-.param rsel = 1
-.param trf  = 0
+.param pdbm    = {pin_dbm}
+.param rsel    = 1
+.param trf     = 0
+.param tsettle = 9u
 .include common/rf.inc
 .include common/ports.inc
 
@@ -16,13 +17,13 @@ XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
 VHOLD  VSTORE  0       {vhold}
 CCORE  VCORE   0       1p
 
-.tran 40p 7.5u 0 40p
+.tran {tstep} {tfirst + 201/freq} 0 {tstep}
 
 .control
-save i(vhold) v(kfreq)
+save i(vhold) v(kfreq) v(kfirst)
 run
 let period = 1/v(kfreq)[0]
-let tstart = 7e-6
+let tstart = v(kfirst)[0]
 let tstop  = tstart + 200*period
 meas tran inet avg i(vhold) from=$&tstart to=$&tstop
 let charge_na = 1e9*inet

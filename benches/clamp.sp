@@ -3,13 +3,15 @@
 * The operating point holds the 1 nF storage at vpreset, so the limiter and
 * its bias start in their real state, and the storage is released at t=0 as
 * the carrier rises. device_max_v is the largest voltage seen across any
-* terminal pair of the multiplier's devices.
+* terminal pair (gate, drain, source and body) of the multiplier's 1.8 V
+* devices, and thick_max_v the same for its four thick-oxide devices.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm = {pin_dbm}
-.param rsel = 1
-.param trf  = 0
+.param pdbm    = {pin_dbm}
+.param rsel    = 1
+.param trf     = 0
+.param tsettle = 0
 .include common/rf.inc
 .include common/ports.inc
 
@@ -18,7 +20,7 @@ CSTORE VSTORE  0       {cstore}
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = {vpreset}
 
-.tran 40p 6u 0 40p
+.tran {tstep} 6u 0 {tstep}
 
 .control
 save v(vstore) v(xip.rfin) v(xip.xrect.vaux)
@@ -26,7 +28,8 @@ save v(vstore) v(xip.rfin) v(xip.xrect.vaux)
 + v(xip.xrect.p1) v(xip.xrect.p2) v(xip.xrect.p3) v(xip.xrect.p4) v(xip.xrect.p5) v(xip.xrect.p6)
 + v(xip.xrect.g1) v(xip.xrect.g2) v(xip.xrect.g3) v(xip.xrect.g4) v(xip.xrect.g5) v(xip.xrect.g6)
 + v(xip.xrect.x1.g2) v(xip.xrect.x2.g2) v(xip.xrect.x3.g2) v(xip.xrect.x4.g2) v(xip.xrect.x5.g2) v(xip.xrect.x6.g2)
-+ v(xip.xrect.pa) v(xip.xrect.ga2)
++ v(xip.xrect.pa) v(xip.xrect.ga2) v(xip.xrect.nbr) v(xip.xrect.pbr) v(xip.xrect.nr) v(xip.xrect.st)
++ v(xip.xrect.tail) v(xip.xrect.tails) v(xip.xrect.pba) v(xip.xrect.pbs)
 run
 meas tran vstore_max_v max v(vstore)
 
@@ -51,13 +54,76 @@ foreach k 1 2 3 4 5 6
   let hlow = hhigh
 end
 
-* auxiliary doubler and feeds
-let worst = max(worst, abs(v(xip.xrect.pa) - v(vstore)))
-let worst = max(worst, abs(v(xip.xrect.vaux) - v(xip.xrect.pa)))
-let worst = max(worst, abs(v(xip.xrect.ga2) - v(xip.xrect.vaux)))
-let worst = max(worst, abs(v(xip.xrect.ga2) - v(xip.xrect.pa)))
-let worst = max(worst, v(xip.xrect.vaux) - v(xip.xrect.g5))
-let worst = max(worst, v(vstore) - v(xip.xrect.g1))
+* auxiliary doubler
+let vaux  = v(xip.xrect.vaux)
+let pa    = v(xip.xrect.pa)
+let ga2   = v(xip.xrect.ga2)
+let vst   = v(vstore)
+let worst = max(worst, abs(pa - vaux))
+let worst = max(worst, abs(pa - vst))
+let worst = max(worst, abs(vaux - vst))
+let worst = max(worst, abs(ga2 - vaux))
+let worst = max(worst, abs(ga2 - pa))
+let worst = max(worst, abs(ga2 - vst))
+
+* beta multiplier and start-up
+let nbr = v(xip.xrect.nbr)
+let pbr = v(xip.xrect.pbr)
+let nr  = v(xip.xrect.nr)
+let st  = v(xip.xrect.st)
+let worst = max(worst, abs(nbr - pbr))
+let worst = max(worst, abs(nbr - vst))
+let worst = max(worst, abs(pbr - vst))
+let worst = max(worst, abs(pbr - nr))
+let worst = max(worst, abs(nbr - nr))
+let worst = max(worst, abs(st - vst))
+let worst = max(worst, abs(st - nbr))
+let worst = max(worst, abs(vst))
+let worst = max(worst, abs(pbr))
+let worst = max(worst, abs(nbr))
+let worst = max(worst, abs(nr))
+let worst = max(worst, abs(st))
+
+* detector tails, below the thick-oxide pairs
+let tail  = v(xip.xrect.tail)
+let tails = v(xip.xrect.tails)
+let worst = max(worst, abs(tail))
+let worst = max(worst, abs(tail - nbr))
+let worst = max(worst, abs(tail - st))
+let worst = max(worst, abs(tails))
+let worst = max(worst, abs(tails - nbr))
+let worst = max(worst, abs(tails - st))
+
+* feed mirrors
+let pba = v(xip.xrect.pba)
+let pbs = v(xip.xrect.pbs)
+let worst = max(worst, abs(pba - vaux))
+let worst = max(worst, abs(pbs - vst))
+foreach k 1 2 3 4
+  let worst = max(worst, abs(v(xip.xrect.g$k) - pbs))
+  let worst = max(worst, abs(v(xip.xrect.g$k) - vst))
+end
+foreach k 5 6
+  let worst = max(worst, abs(v(xip.xrect.g$k) - pba))
+  let worst = max(worst, abs(v(xip.xrect.g$k) - vaux))
+end
+
+* thick-oxide detector pairs, every terminal against every other
+let thick = abs(vaux - tail)
+let thick = max(thick, abs(vaux - tails))
+let thick = max(thick, abs(vaux))
+let thick = max(thick, abs(pba - vaux))
+let thick = max(thick, abs(pba - tail))
+let thick = max(thick, abs(pba))
+let thick = max(thick, abs(pbs - vaux))
+let thick = max(thick, abs(pbs - tails))
+let thick = max(thick, abs(pbs))
+let thick = max(thick, abs(vst - tail))
+let thick = max(thick, abs(vst - tails))
+let thick = max(thick, abs(vst))
+let thick = max(thick, abs(tail))
+let thick = max(thick, abs(tails))
+meas tran thick_max_v max thick
 meas tran device_max_v max worst
 .endc
 .end

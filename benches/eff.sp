@@ -2,14 +2,14 @@
 * ----------------------------------------------------------------------------
 * Efficiency is the power into the held storage over the available source
 * power, averaged over 200 whole carrier periods once the compensation has
-* settled. The feeds charge the bias capacitors in about 5 us, so the run
-* settles for 7 us. drift_pct compares the window with the one before it.
+* settled. drift_pct compares the window with the one before it.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm = {pin_dbm}
-.param rsel = {range}
-.param trf  = 0
+.param pdbm    = {pin_dbm}
+.param rsel    = {range}
+.param trf     = 0
+.param tsettle = 9u
 .include common/rf.inc
 .include common/ports.inc
 
@@ -18,13 +18,13 @@ VHOLD  VSTORE  0       {vhold}
 RCORE  VCORE   0       600k
 CCORE  VCORE   0       1p
 
-.tran 40p 7.5u 0 40p
+.tran {tstep} {tfirst + 201/freq} 0 {tstep}
 
 .control
-save i(vhold) v(en) v(vstore) v(kfreq) v(kpav)
+save i(vhold) v(en) v(vstore) v(kfreq) v(kpav) v(kfirst)
 run
 let period = 1/v(kfreq)[0]
-let tstart = 7e-6
+let tstart = v(kfirst)[0]
 let tstop  = tstart + 200*period
 let tearly = tstart - 200*period
 meas tran iout   avg i(vhold) from=$&tstart to=$&tstop

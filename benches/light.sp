@@ -1,37 +1,45 @@
 * light.sp  Output under light load at -14 dBm
 * ----------------------------------------------------------------------------
-* The storage is held at 1.4, 1.6 and 1.8 V in turn, each for 7.5 us, with
-* only the reference, monitor and limiter on it. Each hold logs its net
-* charge current as "point VHOLD INET_NA". scripts/crossing.tcl then reports
-* the voltage where that current falls through zero.
+* The storage is held at 1.4, 1.6 and 1.8 V in turn, with only the reference,
+* monitor and limiter on it. The first hold settles the compensation; each
+* later step settles for tstair. Each hold logs its net charge current over
+* its last 200 periods as "point VHOLD INET_NA", and scripts/crossing.tcl
+* then reports the voltage where that current falls through zero.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm  = {pin_dbm}
-.param rsel  = 1
-.param vhold = 1.4
-.param trf  = 0
+.param pdbm    = {pin_dbm}
+.param rsel    = 1
+.param trf     = 0
+.param tsettle = 9u
+.param tstair  = {2u + settle_extra}
 .include common/rf.inc
 .include common/ports.inc
 
-XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
-VHOLD  VSTORE  0       {vhold}
-CCORE  VCORE   0       1p
+.param tw = {200/freq}
+.param t1 = {tfirst + tw}
+.param t2 = {t1 + tstair + tw}
+.param t3 = {t2 + tstair + tw}
 
-.tran 40p 7.5u 0 40p
+XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
+VHOLD  VSTORE  0       PWL(0 1.4 {t1} 1.4 {t1+20n} 1.6 {t2} 1.6 {t2+20n} 1.8)
+CCORE  VCORE   0       1p
+BKSTAIR KSTAIR 0       v = {tstair}
+
+.tran {tstep} {t3 + 1n} 0 {tstep}
 
 .control
-save i(vhold) v(vstore) v(kfreq)
+save i(vhold) v(kfreq) v(kfirst) v(kstair)
+run
+let period = 1/v(kfreq)[0]
+let window = 200*period
+let tend   = v(kfirst)[0] + window
 foreach hold 1.4 1.6 1.8
-  alterparam vhold = $hold
-  reset
-  run
-  let period = 1/v(kfreq)[0]
-  let tstart = 7e-6
-  let tstop  = tstart + 200*period
-  meas tran inet avg i(vhold) from=$&tstart to=$&tstop
+  let tbegin = tend - window
+  meas tran inet avg i(vhold) from=$&tbegin to=$&tend
   let inet_na = 1e9*inet
   echo "point $hold $&inet_na"
+  let tend = tend + v(kstair)[0] + window
 end
 .endc
 .end

@@ -1,49 +1,64 @@
 * stages.sp  Stage steps and compensation with VSTORE held
 * ----------------------------------------------------------------------------
-* Prints each stage's step (held node to held node) and each D1 gate's bias
-* above its anode (vbN_v), averaged over 200 periods after 7 us. The D2 gates
-* follow their pumped anodes and take the D1 level of their own stage.
+* VSTORE is held at 1.8, 1.5, 1.2 and 1.0 V in turn. The first hold settles
+* the compensation and each later step settles for tstair. Each hold prints
+* its stages' steps (held node to held node) and each D1 gate's bias above
+* its anode, averaged over its last 200 periods, and the run prints the
+* smallest of each over all holds.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm = {pin_dbm}
-.param rsel = 1
-.param trf  = 0
+.param pdbm    = {pin_dbm}
+.param rsel    = 1
+.param trf     = 0
+.param tsettle = 9u
+.param tstair  = {2u + settle_extra}
 .include common/rf.inc
 .include common/ports.inc
 
-XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
-VHOLD  VSTORE  0       {vhold}
-CCORE  VCORE   0       1p
+.param tw = {200/freq}
+.param t1 = {tfirst + tw}
+.param t2 = {t1 + tstair + tw}
+.param t3 = {t2 + tstair + tw}
+.param t4 = {t3 + tstair + tw}
 
-.tran 40p 7.5u 0 40p
+XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
+VHOLD  VSTORE  0       PWL(0 1.8 {t1} 1.8 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.2 {t3} 1.2 {t3+20n} 1.0)
+CCORE  VCORE   0       1p
+BKSTAIR KSTAIR 0       v = {tstair}
+
+.tran {tstep} {t4 + 1n} 0 {tstep}
 
 .control
-save v(vstore) v(kfreq) v(xip.xrect.vaux)
+save v(vstore) v(kfreq) v(kfirst) v(kstair) v(xip.xrect.vaux)
 + v(xip.xrect.h1) v(xip.xrect.h2) v(xip.xrect.h3) v(xip.xrect.h4) v(xip.xrect.h5)
 + v(xip.xrect.g1) v(xip.xrect.g2) v(xip.xrect.g3) v(xip.xrect.g4) v(xip.xrect.g5) v(xip.xrect.g6)
 run
 let period = 1/v(kfreq)[0]
-let tstart = 7e-6
-let tstop  = tstart + 200*period
-meas tran vaux_v avg v(xip.xrect.vaux) from=$&tstart to=$&tstop
-let hlow = 0
+let window = 200*period
+let tend   = v(kfirst)[0] + window
 let step_min_v = 10
 let vb_min_v = 10
-foreach k 1 2 3 4 5 6
-  if $k = 6
-    meas tran hhigh avg v(vstore) from=$&tstart to=$&tstop
-  else
-    meas tran hhigh avg v(xip.xrect.h$k) from=$&tstart to=$&tstop
+foreach hold 1.8 1.5 1.2 1.0
+  let tbegin = tend - window
+  meas tran vaux avg v(xip.xrect.vaux) from=$&tbegin to=$&tend
+  echo "hold $hold vaux $&vaux"
+  let hlow = 0
+  foreach k 1 2 3 4 5 6
+    if $k = 6
+      meas tran hhigh avg v(vstore) from=$&tbegin to=$&tend
+    else
+      meas tran hhigh avg v(xip.xrect.h$k) from=$&tbegin to=$&tend
+    end
+    meas tran gk avg v(xip.xrect.g$k) from=$&tbegin to=$&tend
+    let step = hhigh - hlow
+    let vb = gk - hlow
+    echo "hold $hold stage $k step $&step vb $&vb"
+    let step_min_v = min(step_min_v, step)
+    let vb_min_v = min(vb_min_v, vb)
+    let hlow = hhigh
   end
-  meas tran gk avg v(xip.xrect.g$k) from=$&tstart to=$&tstop
-  let step = hhigh - hlow
-  let vb = gk - hlow
-  echo "step{$k}_v = $&step"
-  echo "vb{$k}_v = $&vb"
-  let step_min_v = min(step_min_v, step)
-  let vb_min_v = min(vb_min_v, vb)
-  let hlow = hhigh
+  let tend = tend + v(kstair)[0] + window
 end
 echo "step_min_v = $&step_min_v"
 echo "vb_min_v = $&vb_min_v"

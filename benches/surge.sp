@@ -7,9 +7,10 @@
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm = {pin_dbm}
-.param rsel = 1
-.param trf  = 0
+.param pdbm    = {pin_dbm}
+.param rsel    = 1
+.param trf     = 0
+.param tsettle = 0
 .include common/rf.inc
 .include common/ports.inc
 
@@ -18,7 +19,7 @@ CSTORE VSTORE  0       {cstore}
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = 0
 
-.tran 40p 40u 0 40p
+.tran {2*tstep} 40u 0 {2*tstep}
 
 .control
 save v(vstore)

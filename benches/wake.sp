@@ -1,7 +1,7 @@
 * wake.sp  Enable after RF start from a storage just below wake
 * ----------------------------------------------------------------------------
-* The storage is raised from 0 V to vpreset in 10 us with RF off, through a
-* bench source and switch, and held there for 5 us, so the monitor arrives
+* The storage is raised from 0 V to vpreset in 5 us with RF off, through a
+* bench source and switch, and held there for 3 us, so the monitor arrives
 * from below with EN low. At trf the switch opens and the carrier starts.
 * An operating point at vpreset is not used, because inside the hysteresis
 * it may settle with EN high. No figure is given if EN is above 0.1 V at trf.
@@ -9,10 +9,12 @@
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
-.param pdbm = {pin_dbm}
-.param rsel = {range}
-.param vpre = {vpreset}
-.param trf  = 15u
+.param pdbm    = {pin_dbm}
+.param rsel    = {range}
+.param vpre    = {vpreset}
+.param trf     = {8u + settle_extra}
+.param tsettle = 0
+.param tend    = {trf + 9u}
 .include common/rf.inc
 .include common/ports.inc
 
@@ -22,18 +24,19 @@ RCORE  VCORE   0       600k
 CCORE  VCORE   0       1p
 
 * preset source, released at trf
-VPRE   PRESET  0       PWL(0 0 10u {vpre})
+VPRE   PRESET  0       PWL(0 0 5u {vpre})
 SPRE   PRESET  VSTORE  HOLD  0  presw
 VHOLDC HOLD    0       PWL(0 1 {trf} 1 {trf+1n} 0)
 .model presw sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
 * constant for the control section
 BKTRF  KTRF    0       v = {trf}
+BKEND  KEND    0       v = {tend}
 
-.tran 40p 25u 0 40p
+.tran {tstep} {tend} 0 {tstep}
 
 .control
-save v(vstore) v(en) v(vcore) v(ktrf)
+save v(vstore) v(en) v(vcore) v(ktrf) v(kend)
 run
 let trf = v(ktrf)[0]
 meas tran en_start_v find v(en) at=$&trf
@@ -45,7 +48,9 @@ end
 meas tran enable_s when v(en)=0.6 rise=1 from=$&trf
 let enable_us = 1e6*(enable_s - trf)
 echo "enable_us = $&enable_us"
-meas tran vcore_v avg v(vcore) from=24u to=25u
-meas tran vstore_max_v max v(vstore) from=$&trf to=25u
+let tend = v(kend)[0]
+let tlast = tend - 1u
+meas tran vcore_v avg v(vcore) from=$&tlast to=$&tend
+meas tran vstore_max_v max v(vstore) from=$&trf to=$&tend
 .endc
 .end

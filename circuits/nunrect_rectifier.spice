@@ -40,11 +40,14 @@ X5    RFIN  H4     P5   H5     G5   H4   H5     VSS  nunrect_stage
 X6    RFIN  H5     P6   VSTORE G6   H5   VSTORE VSS  nunrect_stage
 
 * hold capacitors
-XCH1  H1    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCH2  H2    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCH3  H3    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCH4  H4    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCH5  H5    VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Half the pump's size. A stage passes about 14 fC a cycle at -10 dBm, so the
+* ripple on a held node stays near 36 mV, and the efficiency moved by less
+* than 0.1 point against 0.8 pF.
+XCH1  H1    VSS    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCH2  H2    VSS    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCH3  H3    VSS    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCH4  H4    VSS    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCH5  H5    VSS    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ----------------------------------------------------------------------------
 * Auxiliary doubler and VAUX
@@ -86,60 +89,70 @@ XRBM2 NR1   NR2    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 XRBM3 NR2   NR3    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 XRBM4 NR3   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 
-* start-up
-* The bias only matters while RF is present, so the kick comes from VAUX.
+* start-up and feed boost
 * CST couples VAUX's rise at RF start onto ST, and the off-current of XMSU
-* from VAUX holds ST up on a slow rise. XMST then feeds NBR until XMKL, once
-* the loop runs, pulls ST down. At 70 C the off-current of XMSU is still far
-* below what XMKL sinks.
+* holds ST up on a slow rise of the storage. XMST then feeds NBR, and XMTB
+* and XMTBS add to both detector tails, until XMKL pulls ST down within a
+* few microseconds. The boost charges the D2 coupling capacitors of the top
+* stages about three times faster than the steady feeds could.
 XCST  ST    VAUX   sky130_fd_pr__cap_mim_m3_1 w=3    l=3       ; 20 fF against a few fF on ST
-XMSU  ST    VAUX   VAUX VAUX sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; from VSTORE, never VAUX
 XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* RF detector pairs and feed mirrors
-* The replicas of stages 1 to 4 sit below VSTORE and take their feed from it.
-* Only stages 5 and 6 need VAUX, which keeps the auxiliary doubler lightly
-* loaded. Each pair carries 4 nA, which with the beta multiplier's own 16 nA
-* is all that the bias draws from the storage with RF off. The feeds are 12
-* and 4 times the mirror diodes.
+* RF detector pairs
+* The devices whose gate sits on VAUX are thick-oxide, because VAUX reaches
+* 2.6 V at 0 dBm. The VSTORE side is four times wider, so with RF off, when
+* VAUX sits only 0.14 to 0.3 V below VSTORE, almost nothing reaches the
+* mirrors, while at -14 dBm the 0.16 V that VAUX stands above VSTORE still
+* steers most of the tail.
 XMT   TAIL  NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
 +     ad=0.58 as=0.58 pd=4.6 ps=4.6                              ; half a branch, 4 nA
-XMGA  PBA   VAUX   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMGB  VSTORE VSTORE TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=1
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMPD  PBA   PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
-
-XMTS  TAILS NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
+XMTB  TAIL  ST     VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 +     ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMGAS PBS   VAUX   TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+XMGA  PBA   VAUX   TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+XMGB  VSTORE VSTORE TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
++     ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+XMTS  TAILS NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=2
++     ad=0.87 as=0.87 pd=6.6 ps=6.6                              ; 6 nA
+XMTBS TAILS ST     VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++     ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMGAS PBS   VAUX   TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMPS  PBS   PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
++     ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* feed mirrors
+* The replicas of stages 1 to 4 sit below VSTORE and take their feed from it.
+* Stages 5 and 6 need VAUX. The mirror diodes are long (l=8), so their gate
+* lines sit far enough from the rail that the short feeds leak only about
+* 1 nA each with RF off at 70 C, and the feeds' small gates let the lines
+* settle within about 2 us of RF start.
+XMPD  PBA   PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=8
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMPS  PBS   PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* feeds, 48 nA below VSTORE and 16 nA from VAUX
+* feeds, about 45 nA below VSTORE and 25 nA from VAUX
 * A few nA would do for Vb, but CB and the bypass capacitor must charge within
-* a few microseconds of RF start. The top two take a third of that, because
-* every nA from VAUX lowers it.
-XMF1  G1    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
-+     ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMF2  G2    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
-+     ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMF3  G3    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
-+     ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMF4  G4    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=6 l=1
-+     ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-+     ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-+     ad=0.58 as=0.58 pd=4.6 ps=4.6
+* a few microseconds of RF start.
+XMF1  G1    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF2  G2    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF3  G3    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF4  G4    PBS    VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF5  G5    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ----------------------------------------------------------------------------
 * Wells and wire loads

@@ -1,14 +1,19 @@
 * ----------------------------------------------------------------------------
 * rf.inc  50 ohm RF source with a ten-period envelope
 * ----------------------------------------------------------------------------
-* The deck sets pdbm (available power in dBm), freq and trf (the carrier's
-* start).
+* The deck sets pdbm (available power in dBm), freq, trf (the carrier's
+* start) and tsettle (the settle before its first window). The step of 20 ps
+* is the converged one at every corner; step_scale and settle_extra come
+* from the timing include of the configuration.
 .param pavail = {1e-3*pwr(10, pdbm/10)}
 .param vsrc   = {2*sqrt(2*50*pavail)}
+.param tstep  = {20p*step_scale}
+.param tfirst = {tsettle + settle_extra}
 
 BRF    SRC     0       v = {vsrc}*min(max(time-{trf}, 0)*{freq}/10, 1)*sin(2*3.14159265*{freq}*(time-{trf}))
 RSRC   SRC     RF      50
 
 * constants for the control section
-BKFREQ KFREQ   0       v = {freq}
-BKPAV  KPAV    0       v = {pavail}
+BKFREQ  KFREQ   0      v = {freq}
+BKPAV   KPAV    0      v = {pavail}
+BKFIRST KFIRST  0      v = {tfirst}
