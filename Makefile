@@ -6,7 +6,12 @@ CONFIG  := signoff/nunrect.toml
 OFFLINE := benches/offline.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: harvest test unit signoff pending from-empty clean
+CROSSINGS         := benches/crossings.toml
+CROSSING_CORNERS  := ss_cold_high ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES  := startup thresholds loop
+CROSSING_JOBS     ?= 2
+
+.PHONY: harvest test unit signoff pending from-empty crossings clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest:
@@ -29,6 +34,15 @@ pending:
 from-empty:
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(OFFLINE) empty --corner $$corner || exit 1; \
+	done
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings:
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        $(SIGNOFF) sim -j $(CROSSING_JOBS) $(CROSSINGS) $$bench --corner $$corner \
+	            --out build/crossings/$$bench/$$corner || exit 1; \
+	    done; \
 	done
 
 clean:

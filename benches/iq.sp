@@ -10,7 +10,7 @@
 
 XREF   VSTORE  0       PBIAS  NBIAS  nunrect_reference
 XMON   VSTORE  0       VREF   RANGE  PBIAS  NBIAS  EN  ENB  LIMTAP  nunrect_monitor
-XLIM   VSTORE  0       VREF   LIMTAP PBIAS  NBIAS  nunrect_limiter
+XLIM   VSTORE  0       VREF   LIMTAP                        nunrect_limiter
 XSW    VSW     VCORE   ENB    nunrect_switch
 VHOLD  VSTORE  0       {vhold}
 VSW    VSW     0       {vhold}

@@ -21,7 +21,7 @@ RRANGE  RANGE    0     10k
 * ----------------------------------------------------------------------------
 xref  VSTORE 0 PBIAS NBIAS                               nunrect_reference
 xmon  VSTORE 0 VREF RANGE PBIAS NBIAS EN ENB TAPMON      nunrect_monitor
-xlim  VSTORE 0 VREF TAPLIM PBIAS NBIAS                   nunrect_limiter
+xlim  VSTORE 0 VREF TAPLIM                               nunrect_limiter
 xsw   VSTORE VCORE ENB                                   nunrect_switch
 
 * Idle core

@@ -11,7 +11,7 @@ XMATCH RF      RFIN    0      nunrect_match
 XRECT  RFIN    VSTR    0      nunrect_rectifier
 XREF   VSTORE  0       PBIAS  NBIAS  nunrect_reference
 XMON   VSTORE  0       VREF   RANGE  PBIAS  NBIAS  EN  ENB  LIMTAP  nunrect_monitor
-XLIM   VSTORE  0       VREF   LIMTAP PBIAS  NBIAS  nunrect_limiter
+XLIM   VSTORE  0       VREF   LIMTAP                        nunrect_limiter
 XSW    VSTORE  VCORE   ENB    nunrect_switch
 RANT   RF      0       50
 VHOLD  VSTORE  0       {vhold}

@@ -31,14 +31,14 @@ XREF VREFSUPPLY 0 PBIAS NBIAS nunrect_reference
 * The first mirror of each line drives 1 Mohm to the other rail through an
 * ammeter, so its current is the measured output. The rest carry real drain
 * current like the monitor and limiter inputs they stand for.
-XSOURCE1 PDRAIN  PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOURCE1 PDRAIN  PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VSOURCE  PDRAIN  PLOAD 0
 RSOURCE  PLOAD   0     1meg
-XSOURCE2 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSOURCE3 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSOURCE4 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSOURCE5 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSOURCE6 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOURCE2 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOURCE3 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOURCE4 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOURCE5 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOURCE6 0       PBIAS VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSINK1   NDRAIN  NBIAS 0      0      sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VSINK    NLOAD   NDRAIN 0
@@ -105,11 +105,13 @@ let settle_us = settle * 1e6
 let iout_na   = i(VSOURCE)[last] * 1e9
 let isink_na  = i(VSINK)[last] * 1e9
 let idd_na    = i(VIDD)[last] * 1e9
+let iunit_na  = min(iout_na, isink_na)
 let vpbias_v  = v(PBIAS)[last]
 let vnbias_v  = v(NBIAS)[last]
 echo "settle_us = $&settle_us"
 echo "iout_na = $&iout_na"
 echo "isink_na = $&isink_na"
+echo "iunit_na = $&iunit_na"
 echo "idd_na = $&idd_na"
 echo "vpbias_v = $&vpbias_v"
 echo "vnbias_v = $&vnbias_v"

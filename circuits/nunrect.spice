@@ -6,7 +6,7 @@ xmatch    RF      RFIN    VSS                                          nunrect_m
 xrect     RFIN    VSTORE  VSS                                          nunrect_rectifier
 xref      VSTORE  VSS     PBIAS   NBIAS                                nunrect_reference
 xmon      VSTORE  VSS     VREF    RANGE  PBIAS  NBIAS  EN  ENB  LIMTAP nunrect_monitor
-xlim      VSTORE  VSS     VREF    LIMTAP PBIAS  NBIAS                  nunrect_limiter
+xlim      VSTORE  VSS     VREF    LIMTAP                               nunrect_limiter
 xsw       VSTORE  VCORE   ENB                                          nunrect_switch
 
 * wire-load estimates between blocks

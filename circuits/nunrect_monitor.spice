@@ -9,8 +9,10 @@
 * One segment per tap interval, in units of 66.67 kohm (150 units, 10 Mohm).
 * Each length is (N*66667 - 964)/994.9 um, so the 964 ohm of head and end
 * of every instance is counted and the tap ratios hold for short segments.
-XR50  LIMTAP  VSS     VSS  sky130_fd_pr__res_high_po  w=0.35  l=3349.4
-XR60  WAKE1   LIMTAP  VSS  sky130_fd_pr__res_high_po  w=0.35  l=669.1
+* LIMTAP is at 51 units, not 50, to keep the limiter's mismatch spread below
+* 1.95 V at 500 uA.
+XR51  LIMTAP  VSS     VSS  sky130_fd_pr__res_high_po  w=0.35  l=3416.5
+XR60  WAKE1   LIMTAP  VSS  sky130_fd_pr__res_high_po  w=0.35  l=602.1
 XR72  SLEEP1  WAKE1   VSS  sky130_fd_pr__res_high_po  w=0.35  l=803.1
 XR75  WAKE0   SLEEP1  VSS  sky130_fd_pr__res_high_po  w=0.35  l=200.06
 XR90  SLEEP0  WAKE0   VSS  sky130_fd_pr__res_high_po  w=0.35  l=1004.2
@@ -50,41 +52,59 @@ XMR1P SEL1    RANGEB  TAP  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
-* Every internal node of the signal path is a diode, so nothing is left
-* floating high when the bias comes up. While the reference starts on a fast
-* rail ramp, the VREF side wins and OUT goes high, which keeps EN low.
 * OUT is high (EN low) while TAP is below VREF.
 
 * Tail, one unit of NBIAS (20 nA)
 XMT   TAIL  NBIAS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* Input pair
-* Regular-Vt devices with a high Vgs keep the tail near 0.1 V, which leaves
-* the wide loads room to work at 1.0 V in the slow, cold corner.
-XM1   LOADT  TAP   TAIL  VSS  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM2   LOADR  VREF  TAIL  VSS  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* First stage
+* The pair is regular-Vt for a tail near 0.15 V. The low-Vt mirror needs
+* about 0.45 V at ss_cold, which leaves the pair 0.25 V at VSTORE = 0.9 V.
+* The mirror is large because it sets most of the offset, about 3.5 mV
+* sigma at the tap with the string.
+XM1   LOADT  TAP    TAIL    VSS     sky130_fd_pr__nfet_01v8      w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM2   X      VREF   TAIL    VSS     sky130_fd_pr__nfet_01v8      w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM3   LOADT  LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XM4   X      LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Loads and output mirrors
-* Wide and short for the lowest Vsg of pfet_01v8 (0.75 V at 10 nA, ss, 0 C).
-* They set most of the offset, which is about 5 mV sigma at the tap for the
-* whole comparator and string.
-XM3   LOADT  LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
-XM4   LOADR  LOADR  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
-XM5   OUT    LOADR  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
-XM6   SINK   LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=16  l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74
-XM7   SINK   SINK   VSS     VSS     sky130_fd_pr__nfet_01v8  w=1   l=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XM8   OUT    SINK   VSS     VSS     sky130_fd_pr__nfet_01v8  w=1   l=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+* Second stage
+XM5   OUT    X      VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM6   OUT    NBIAS  VSS     VSS     sky130_fd_pr__nfet_01v8      w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Start-up clamp
+* While the reference starts, PBIAS is near VSS and this stack holds X low,
+* so OUT stays high however NBIAS overshoots. Without it X rides up with
+* VSTORE through the gate of XM5 and EN can latch high in the sleep-tap
+* state. Once PBIAS runs, the stack draws at most about 2 nA from X (a tenth
+* of a unit), and less near the trip point.
+XMC1  CLAMP1  PBIAS  X       VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC2  CLAMP2  PBIAS  CLAMP1  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC3  CLAMP3  PBIAS  CLAMP2  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC4  CLAMP4  PBIAS  CLAMP3  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC5  CLAMP5  PBIAS  CLAMP4  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC6  CLAMP6  PBIAS  CLAMP5  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC7  CLAMP7  PBIAS  CLAMP6  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC8  CLAMP8  PBIAS  CLAMP7  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC9  CLAMP9  PBIAS  CLAMP8  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC10 VSS     PBIAS  CLAMP9  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Hold current
-* About 2 nA from PBIAS (two units at five times the length, in series) is
-* added to the pull-up of OUT while EN is low and dropped once EN rises. It
-* sets the wake point of range 0 near 1.22 V at every corner and gives the
-* comparator about 9 mV of hysteresis at the tap. Without it the charge kick
-* of the tap gates and the dip of VSTORE when the load switch closes flip
-* the comparator back, and EN chatters at the wake point.
-XMH1  HOLD1  PBIAS  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMH2  HOLD2  PBIAS  HOLD1   VSTORE  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMH3  OUT    EN     HOLD2   VSTORE  sky130_fd_pr__pfet_01v8  w=1  l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+* About 2 nA from PBIAS (ten units in series) is fed into LOADT while EN is
+* low and dropped once EN rises. It gives the comparator about 7 mV of
+* hysteresis at the tap. Without it the charge kick of the tap gates and the
+* dip of VSTORE when the load switch closes flip the comparator back, and EN
+* chatters at the wake point.
+XMH1  HOLD1   PBIAS  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH2  HOLD2   PBIAS  HOLD1   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH3  HOLD3   PBIAS  HOLD2   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH4  HOLD4   PBIAS  HOLD3   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH5  HOLD5   PBIAS  HOLD4   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH6  HOLD6   PBIAS  HOLD5   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH7  HOLD7   PBIAS  HOLD6   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH8  HOLD8   PBIAS  HOLD7   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH9  HOLD9   PBIAS  HOLD8   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMH10 HOLDS   PBIAS  HOLD9   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMHS  LOADT   EN     HOLDS   VSTORE  sky130_fd_pr__pfet_01v8      w=1  l=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -120,15 +140,14 @@ CW3  SEL1     VSS  2f
 CW4  RANGEB   VSS  2f
 CW5  TAIL     VSS  2f
 CW6  LOADT    VSS  3f
-CW7  LOADR    VSS  3f
-CW8  SINK     VSS  2f
-CW9  OUT      VSS  2f
-CW10 EN       VSS  3f
-CW11 ENB      VSS  3f
-CW12 WAKESEL  VSS  2f
-CW13 HOLD2    VSS  1f
-CW14 WAKE0    VSS  2f
-CW15 SLEEP0   VSS  2f
-CW16 WAKE1    VSS  2f
-CW17 SLEEP1   VSS  2f
+CW7  X        VSS  2f
+CW8  OUT      VSS  2f
+CW9  EN       VSS  3f
+CW10 ENB      VSS  3f
+CW11 WAKESEL  VSS  2f
+CW12 HOLDS    VSS  1f
+CW13 WAKE0    VSS  2f
+CW14 SLEEP0   VSS  2f
+CW15 WAKE1    VSS  2f
+CW16 SLEEP1   VSS  2f
 .ends nunrect_monitor

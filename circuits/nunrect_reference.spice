@@ -7,10 +7,12 @@
 * Core
 * ----------------------------------------------------------------------------
 * Unit devices of the bias interface, so PBIAS and NBIAS are the gates of
-* w=1 l=4 devices carrying the core current.
-XMP1 PBIAS  PBIAS  VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 NBIAS  PBIAS  VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1 NBIAS  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* w=1 l=4 devices carrying the core current. The PMOS unit is low-Vt because
+* a regular pfet_01v8 needs about 1 V of Vsg at 20 nA in the slow, cold
+* corner, and the reference must run from 0.95 V there (0.57 V for this one).
+XMP1 PBIAS  PBIAS  VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 NBIAS  PBIAS  VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 NBIAS  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Eight unit fingers at the same length as XMN1, so ln(8) sets the gate-source
 * difference across every corner.
 XMN2 PBIAS  NBIAS  SOURCE VSS    sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,39 +56,45 @@ XR32  R31    VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=111
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* START compares a PBIAS copy (pull-up, about 1/30 of a unit) with an NBIAS
-* copy (pull-down, about 1/9 of a unit). Below its working point the loop
+* START compares a PBIAS copy (pull-up, about 1/100 of a unit) with an NBIAS
+* copy (pull-down, about 1/23 of a unit). Below its working point the loop
 * carries several times more current in its PBIAS side than in its NBIAS side,
 * so START rises and XMK pulls PBIAS down. At the working point both sides
 * carry the same current, START sits near VSS and only the pull-up current
-* flows. Narrow devices are used for the ratio because they are the smallest;
-* their narrow-width shift moves the ratio from about 2 at ss to about 5 at
-* ff, inside the 1 to 8 window that the loop allows.
+* flows (0.15 to 0.37 nA). The pull-up is the unit's pfet type, so the ratio of
+* the two copies stays at 3.9 to 4.3 across the corners, inside the 1 to 8
+* window that the loop allows. A shorter pull-up stack latches the loop in
+* strong inversion with the kick on.
 
 * sense pull-up, 18 x w=0.42 l=8 in series
-XMU1  UP1    PBIAS  VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU2  UP2    PBIAS  UP1    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU3  UP3    PBIAS  UP2    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU4  UP4    PBIAS  UP3    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU5  UP5    PBIAS  UP4    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU6  UP6    PBIAS  UP5    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU7  UP7    PBIAS  UP6    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU8  UP8    PBIAS  UP7    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU9  UP9    PBIAS  UP8    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU10 UP10   PBIAS  UP9    VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU11 UP11   PBIAS  UP10   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU12 UP12   PBIAS  UP11   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU13 UP13   PBIAS  UP12   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU14 UP14   PBIAS  UP13   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU15 UP15   PBIAS  UP14   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU16 UP16   PBIAS  UP15   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU17 UP17   PBIAS  UP16   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU18 START  PBIAS  UP17   VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU1  UP1    PBIAS  VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU2  UP2    PBIAS  UP1    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU3  UP3    PBIAS  UP2    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU4  UP4    PBIAS  UP3    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU5  UP5    PBIAS  UP4    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU6  UP6    PBIAS  UP5    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU7  UP7    PBIAS  UP6    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU8  UP8    PBIAS  UP7    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU9  UP9    PBIAS  UP8    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU10 UP10   PBIAS  UP9    VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU11 UP11   PBIAS  UP10   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU12 UP12   PBIAS  UP11   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU13 UP13   PBIAS  UP12   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU14 UP14   PBIAS  UP13   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU15 UP15   PBIAS  UP14   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU16 UP16   PBIAS  UP15   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU17 UP17   PBIAS  UP16   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU18 START  PBIAS  UP17   VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense pull-down, 3 x w=0.42 l=8 in series
-XMD1  START  NBIAS  DOWN1  VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2  DOWN1  NBIAS  DOWN2  VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3  DOWN2  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sense pull-down, 8 x w=0.42 l=8 in series
+XMD1  START  NBIAS  DOWN1  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2  DOWN1  NBIAS  DOWN2  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD3  DOWN2  NBIAS  DOWN3  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD4  DOWN3  NBIAS  DOWN4  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD5  DOWN4  NBIAS  DOWN5  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD6  DOWN5  NBIAS  DOWN6  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD7  DOWN6  NBIAS  DOWN7  VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD8  DOWN7  NBIAS  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * kick
 * XMK is short enough to pull PBIAS down at 0.95 V in the slow corner. The

@@ -89,10 +89,12 @@ The findings and their cover are as follows.
    * - R6
      - EN follows VSTORE on a 1 us ramp before anything holds it low.
      - Medium
-     - EN carries 206 fF to VSS and the buffer defaults low. Every node of
-       the comparator's signal path is a diode.
+     - EN carries 206 fF to VSS and the buffer defaults low. A stack of
+       PBIAS units holds the comparator's first-stage output low while the
+       reference starts (R13).
      - enable_quiet at 1 us and 1 ms, both ranges, with a real gate on EN
-     - Highest EN 22.7 mV (ff_hot, 1 us, range 1).
+     - Highest EN 15.0 mV (ss_cold, 1 us, range 1; ramp bench at tt,
+       ss_cold and ff_hot).
    * - R7
      - A two-point model fit at 0.8 and 1.6 V misses the judged point.
      - Medium
@@ -112,7 +114,7 @@ The findings and their cover are as follows.
      - Medium
      - The iq row runs in range 1, and the bench prints EN.
      - iq bench
-     - 189.5 nA with EN at 0 V.
+     - 211.3 nA with EN at 0 V.
    * - D1
      - When 0 dBm charges an empty 1 nF, the limiter may have no bias until
        the reference settles, and VSTORE passes 1.95 V.
@@ -130,3 +132,42 @@ The findings and their cover are as follows.
      - stages bench (vaux_v), rfoff bench
      - VAUX 1.56 V with VSTORE held at 1.2 V at -10 dBm (tt), 1.36 V at
        -14 dBm.
+   * - R10
+     - At ss_cold (0.95 V) the reference gives 5.3 nA against its 20 nA
+       unit, with PBIAS 28 mV above VSS, because its pfet_01v8 unit (w=1
+       l=4) needs about 1 V of source-gate voltage.
+     - High
+     - The PMOS unit is pfet_01v8_lvt w=1 l=4 (0.57 V at ss_cold), and the
+       monitor's PBIAS stacks and the startup bench's mirrors use the same
+       unit. The start-up keeps its ratio at 3.9 to 4.3 with 18 pull-up and
+       8 pull-down devices.
+     - startup bench: reference_current (at least 15 nA, every corner),
+       reference_current_mismatch (10 samples, tt), reference_startup,
+       reference_draw
+     - reference_current 16.8 nA at ss_cold, 21.6 nA at tt, 30.6 nA at
+       ff_hot. With 10 samples at tt the lowest is 16.7 nA.
+       reference_startup at most 11.7 us (ss_cold, 1 us ramp).
+       reference_draw 41.2 nA at tt.
+   * - R13
+     - The monitor's comparator is a single-stage symmetrical OTA, not the
+       specification's two-stage comparator.
+     - Medium
+     - First stage with an NMOS pair and a low-Vt PMOS mirror load, then a
+       common-source PMOS stage against one NBIAS unit, ahead of the
+       inverter buffer. A stack of ten PBIAS units holds the first-stage
+       output low while PBIAS is near VSS, so EN stays low during start-up.
+     - wake_range0, sleep_range0, wake_range1, sleep_range1 (30 samples,
+       every corner), enable_quiet, iq, enable_rise
+     - Wake and sleep points within 1.202 to 1.233 V, 0.988 to 1.014 V,
+       1.502 to 1.540 V and 1.235 to 1.267 V over 30 samples at each corner;
+       sigma of wake0 6.6 mV at tt. Highest EN 15.0 mV on the ramps. iq
+       211.3 nA. enable_rise 2.03 us at tt and 2.56 us at ss_cold (wake
+       bench, not rerun at ff_hot). In a scratch run at ss_cold with
+       VSTORE held at 0.9 V, EN fell with VREF 3 mV below the sleep0 tap.
+   * - R14
+     - The limiter carries PBIAS and NBIAS ports that nothing inside uses.
+     - Low
+     - The limiter's ports are VSTORE, VSS, VREF and LIMTAP, and every
+       instance follows.
+     - loop, iq, clamppoint and the whole-circuit benches
+     - limiter_stability 55.5 degrees at worst (ss_cold, 1 nF, 200 uA).

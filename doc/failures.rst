@@ -112,14 +112,26 @@ At the dead point the sense currents are picoamperes and lose to junction
 leakage, so the reference stayed dead for 100 us at tt and ss_cold even on a
 1 ms ramp. An 8 fF MIM from START to VSTORE lifts START on a rising rail.
 
-2.5 Bias unit needs about 1 V of gate drive
--------------------------------------------
-The unit pfet_01v8 (w=1 l=4) of the bias interface needs 0.94 V of
+2.5 Bias unit needed about 1 V of gate drive
+--------------------------------------------
+The unit pfet_01v8 (w=1 l=4) of the bias interface needed 0.94 V of
 source-gate voltage at 20 nA at tt and 1.0 V at ss, 0 C. At ss_cold's 0.95 V
-the reference is supply limited at 5.3 nA, and the monitor's comparator runs
-on 8 nA at 1.0 V. The reference still starts and the thresholds hold, but the
-unit device of the bias interface is a choice to revisit (see
-signoff/pending).
+the reference was supply limited at 5.3 nA with PBIAS 28 mV above VSS, and
+the monitor's comparator ran on a quarter of its bias. The PMOS unit is now
+pfet_01v8_lvt w=1 l=4, which needs 0.57 V there, and every PBIAS consumer
+uses that unit. The unit current at ss_cold is now 16.8 nA
+(``signoff sim signoff/nunrect.toml startup --corner ss_cold``).
+
+2.6 Start-up ratio out of its window with a low-Vt pull-up
+----------------------------------------------------------
+With the pull-up stack changed to pfet_01v8_lvt and left at 18 devices, the
+pull-down to pull-up ratio rose to 10 to 11 at every corner, above the 8 that
+the loop allows. Cutting the pull-up to 7 devices brought the weak-inversion
+ratio to about 4, but the reference then latched at 1.07 uA at tt and
+1.85 uA at ff_hot with the kick on, because the short stack wins in strong
+inversion. The pull-up is back at 18 devices and the pull-down has 8, which
+gives a ratio of 3.9 to 4.3 from ff_hot to ss_cold and releases from a
+forced START high at every corner (scratch runs).
 
 3. Monitor
 ==========
@@ -129,7 +141,8 @@ signoff/pending).
 A pfet_01v8 load of w=1 l=4 needs about 0.9 V Vsg at 10 nA, which left the
 input pair 15 mV of drain-source voltage at 1.1 V. The loads are now w=16
 l=0.5 (0.75 V at ss_cold) and the pair is regular-Vt, which keeps the tail
-near 0.1 V.
+near 0.1 V. The two-stage comparator of 3.7 uses pfet_01v8_lvt loads
+instead.
 
 3.2 EN chattered at the wake point
 ----------------------------------
@@ -141,15 +154,16 @@ stops when EN rises gives about 9 mV of hysteresis at the tap.
 3.3 Narrow PMOS gave more current, not less
 -------------------------------------------
 A w=0.5 l=4 pfet gave 21 nA, more than the w=1 unit, through the narrow-width
-effect. Fractional currents now use series stacks of w=1 l=20.
+effect. Fractional currents now use series stacks of PBIAS units (ten
+pfet_01v8_lvt w=1 l=4 for about 2 nA).
 
 3.4 EN latched high during reference start-up
 ---------------------------------------------
 In the first comparator the first-stage output rode up with VSTORE through
 the 136 fF gate of the second stage. When NBIAS overshot to 0.585 V during
 reference start-up, EN pulsed to 1.08 V and latched in the sleep-tap state
-on the 1 us ramp. Every node of the present comparator's signal path is a
-diode, so nothing is left floating while the bias comes up.
+on the 1 us ramp. The present first-stage output is held low by a PBIAS
+stack while the reference starts (3.7).
 
 3.5 EN at 0.28 V at ff_hot during reference start-up
 ----------------------------------------------------
@@ -163,6 +177,18 @@ On 8 nA at ss_cold and 1.0 V the comparator read sleep0 17 mV low on a
 0.1 V/ms ramp. The thresholds bench now falls at 25 V/s through the sleep
 window, which reads about 4 mV low at ss_cold and under 1 mV elsewhere.
 
+3.7 Two-stage comparator with diode loads had twice the offset
+---------------------------------------------------------------
+The first two-stage cut used diode loads on both sides of the first stage
+and a common-source stage copying the VREF side. Only half of the
+differential signal reaches the second stage, so the load mismatch counted
+twice at the tap. Thirty samples at tt gave a sigma of 21 mV on wake0 and a
+sleep0 of 0.947 V. The first stage now has a mirror load, and a stack of ten
+PBIAS units from its output X to VSS holds X low while PBIAS is still near
+VSS, which keeps OUT high during start-up. The sigma of wake0 is now 6.6 mV at
+tt. The same cut with loads of l=2 also read wake0 20 mV high at ff_hot,
+through channel-length modulation of the copies.
+
 4. Limiter and switch
 =====================
 
@@ -173,7 +199,7 @@ systematic offset at the tap through the narrow-width effect of pfet_01v8.
 Every ratio is now built from identical unit devices.
 
 4.2 Phase margin of 14 to 31 degrees at 1 nF and 200 uA
-------------------------------------------------------
+-------------------------------------------------------
 Output devices at l=1 made the output resistance so high that the gate pole
 fell below the crossover. The mirrors and output devices are now l=0.3 and
 the shunt w=1.5, for a worst margin of 69 degrees. A series RC on the gate
@@ -191,6 +217,20 @@ load, and VSTORE peaked at 1.949 to 1.962 V at ss_cold in a scratch run. A
 At l=0.15 the pfet_01v8 leaks about 1.6 nA per 10 um at 1.95 V through DIBL.
 The switch is drawn at l=0.17, which cuts that about a hundred times for 40%
 more on-resistance.
+
+4.5 Clamp point above 1.95 V with mismatch
+------------------------------------------
+With 500 uA fed into the storage, thirty samples at tt put the clamp at
+1.818 to 2.044 V (sigma 56 mV), three of them above 1.95 V. The mirrors of
+w=1 l=0.3 run in weak inversion and gave about 19 mV sigma at LIMTAP. Mirrors
+of w=2 l=0.6 halved the spread, but the output resistance rose and the phase
+margin at 1 nF and 200 uA fell to 21 degrees at ss_cold. A pair four times
+wider cut the sigma only to 51 mV. The mirrors are now w=4 l=0.3 (sigma
+30 mV, worst margin 55.5 degrees), LIMTAP moved from 50 to 51 units of the
+string, which lowers the clamp at 500 uA from 1.871 to 1.844 V at tt, and the
+tap balance capacitor grew to 54 fF for the new fast ratio. The samples now
+read 1.815 to 1.930 V (``signoff sim signoff/nunrect.toml clamppoint --corner
+tt``).
 
 1.10 Rectifier bias dead after a slow rise
 ------------------------------------------

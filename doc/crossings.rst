@@ -1,0 +1,168 @@
+=============================
+Nunrect corner crossings
+=============================
+
+The sign-off corners pair slow devices with cold, low supply and high
+passives (ss_cold), and fast devices with hot, high supply and low passives
+(ff_hot). The crossings below pair them the other way, within the
+specification's ranges of supply (0 to 1.95 V) and temperature (0 to 70 C).
+Each block's shortest bench is run once at each crossing, outside continuous
+integration, by ``make crossings``. All figures are schematic figures.
+
+1. Crossing corners
+===================
+
+The crossing corners are defined in ``benches/crossings.toml``, with VREF at
+0.6 V at each, and are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - Supply
+     - Resistors and capacitors
+     - Case
+   * - ss_cold_high
+     - ss
+     - 0 C
+     - 1.95 V
+     - high
+     - slow and cold at high supply
+   * - ff_hot_low
+     - ff
+     - 70 C
+     - 0.95 V
+     - low
+     - fast and hot at low supply
+   * - ss_rc_low
+     - ss
+     - 0 C
+     - 0.95 V
+     - low
+     - slow devices against fast passives, least headroom
+   * - ff_rc_high
+     - ff
+     - 70 C
+     - 1.95 V
+     - high
+     - fast devices against slow passives, most leakage
+
+Only the startup bench takes its supply from the corner. The thresholds bench
+sweeps VSTORE itself and the loop bench clamps it with a bench current, so
+at those two benches ss_cold_high reads as ss_cold and ff_hot_low as ff_hot.
+
+2. Runs
+=======
+
+Every figure below comes from one call for each bench and corner:
+
+``signoff sim -j 1 benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH/CORNER``
+
+made by ``make crossings CROSSING_JOBS=1``. The benches are those of the
+sign-off configuration, and the rows are copies of its rows without mismatch
+samples.
+
+3. Results
+==========
+
+3.1 Reference (startup bench)
+-----------------------------
+
+The start-up time (1 us ramp, the slower of the two) and the unit current
+are listed below. Both rows are met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reference_startup (at most 50 us)
+     - reference_current (at least 15 nA)
+     - Reference draw
+   * - ss_cold_high
+     - 8.5 us
+     - 20.6 nA
+     - 38.0 nA
+   * - ff_hot_low
+     - 8.2 us
+     - 26.7 nA
+     - 51.5 nA
+   * - ss_rc_low
+     - 16.9 us
+     - 22.5 nA
+     - 43.8 nA
+   * - ff_rc_high
+     - 9.3 us
+     - 23.1 nA
+     - 43.2 nA
+
+3.2 Monitor (thresholds bench, no samples)
+------------------------------------------
+
+The wake and sleep points of both ranges are listed below. Every point is
+within 5% of nominal at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake0 (1.14 to 1.26 V)
+     - sleep0 (0.95 to 1.05 V)
+     - wake1 (1.425 to 1.575 V)
+     - sleep1 (1.1875 to 1.3125 V)
+   * - ss_cold_high
+     - 1.2173 V
+     - 1.0029 V
+     - 1.5213 V
+     - 1.2504 V
+   * - ff_hot_low
+     - 1.2226 V
+     - 1.0032 V
+     - 1.5271 V
+     - 1.2542 V
+   * - ss_rc_low
+     - 1.2174 V
+     - 1.0029 V
+     - 1.5214 V
+     - 1.2504 V
+   * - ff_rc_high
+     - 1.2232 V
+     - 1.0041 V
+     - 1.5275 V
+     - 1.2551 V
+
+3.3 Limiter (loop bench)
+------------------------
+
+The worst phase margin of the six loop conditions is at 1 nF and 200 uA at
+every crossing, and is listed below. limiter_stability (at least 45 degrees)
+is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst phase margin
+     - Unity-gain frequency there
+   * - ss_cold_high
+     - 55.5 degrees
+     - 1.07 MHz
+   * - ff_hot_low
+     - 80.9 degrees
+     - 1.22 MHz
+   * - ss_rc_low
+     - 55.8 degrees
+     - 1.06 MHz
+   * - ff_rc_high
+     - 80.6 degrees
+     - 1.23 MHz
+
+4. Open cases
+=============
+
+No block stopped working and no row was missed at the crossings, so no
+crossing case was added to the sign-off configuration. The multiplier's
+benches (eff, bootstrap) have not been run at the crossings and stand in
+``signoff/pending``. To add them, their names go into ``CROSSING_BENCHES`` of
+the Makefile and their rows into ``benches/crossings.toml``.
