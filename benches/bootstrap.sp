@@ -2,14 +2,15 @@
 * ----------------------------------------------------------------------------
 * With VSTORE held low the compensation has no bias of its own and the
 * multiplier must charge the storage uncompensated, then bring its own bias
-* up. The net charge current is averaged over 200 periods after the settle.
+* up. The net charge current is averaged over 200 periods after the settle,
+* which is short below 1 V, where the feed bias has too little supply to run.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
 .param pdbm    = {pin_dbm}
 .param rsel    = 1
 .param trf     = 0
-.param tsettle = 9u
+.param tsettle = {vhold < 1 ? 4u : 9u}
 .include common/rf.inc
 .include common/ports.inc
 

@@ -4,17 +4,15 @@
 * the compensation and each later step settles for tstair. Each hold prints
 * its stages' steps (held node to held node) and each D1 gate's bias above
 * its anode, averaged over its last 200 periods, and the run prints the
-* smallest of each over all holds.
+* smallest of each over all holds. Only the match and the multiplier are
+* simulated, because the held storage source decouples them from the rest.
 * ----------------------------------------------------------------------------
-.include ../circuits/nunrect.spice
 
 .param pdbm    = {pin_dbm}
-.param rsel    = 1
 .param trf     = 0
 .param tsettle = 9u
 .param tstair  = {2u + settle_extra}
 .include common/rf.inc
-.include common/ports.inc
 
 .param tw = {200/freq}
 .param t1 = {tfirst + tw}
@@ -22,17 +20,17 @@
 .param t3 = {t2 + tstair + tw}
 .param t4 = {t3 + tstair + tw}
 
-XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
+XMATCH RF      RFIN    0      nunrect_match
+XRECT  RFIN    VSTORE  0      nunrect_rectifier
 VHOLD  VSTORE  0       PWL(0 1.8 {t1} 1.8 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.2 {t3} 1.2 {t3+20n} 1.0)
-CCORE  VCORE   0       1p
 BKSTAIR KSTAIR 0       v = {tstair}
 
 .tran {tstep} {t4 + 1n} 0 {tstep}
 
 .control
-save v(vstore) v(kfreq) v(kfirst) v(kstair) v(xip.xrect.vaux)
-+ v(xip.xrect.h1) v(xip.xrect.h2) v(xip.xrect.h3) v(xip.xrect.h4) v(xip.xrect.h5)
-+ v(xip.xrect.g1) v(xip.xrect.g2) v(xip.xrect.g3) v(xip.xrect.g4) v(xip.xrect.g5) v(xip.xrect.g6)
+save v(vstore) v(kfreq) v(kfirst) v(kstair) v(xrect.vaux)
++ v(xrect.h1) v(xrect.h2) v(xrect.h3) v(xrect.h4) v(xrect.h5)
++ v(xrect.g1) v(xrect.g2) v(xrect.g3) v(xrect.g4) v(xrect.g5) v(xrect.g6)
 run
 let period = 1/v(kfreq)[0]
 let window = 200*period
@@ -41,16 +39,16 @@ let step_min_v = 10
 let vb_min_v = 10
 foreach hold 1.8 1.5 1.2 1.0
   let tbegin = tend - window
-  meas tran vaux avg v(xip.xrect.vaux) from=$&tbegin to=$&tend
+  meas tran vaux avg v(xrect.vaux) from=$&tbegin to=$&tend
   echo "hold $hold vaux $&vaux"
   let hlow = 0
   foreach k 1 2 3 4 5 6
     if $k = 6
       meas tran hhigh avg v(vstore) from=$&tbegin to=$&tend
     else
-      meas tran hhigh avg v(xip.xrect.h$k) from=$&tbegin to=$&tend
+      meas tran hhigh avg v(xrect.h$k) from=$&tbegin to=$&tend
     end
-    meas tran gk avg v(xip.xrect.g$k) from=$&tbegin to=$&tend
+    meas tran gk avg v(xrect.g$k) from=$&tbegin to=$&tend
     let step = hhigh - hlow
     let vb = gk - hlow
     echo "hold $hold stage $k step $&step vb $&vb"

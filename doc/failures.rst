@@ -85,6 +85,80 @@ a branch, the detector pairs at 4 nA, and the feeds take their current from
 larger mirror ratios. The same operating point now draws 100 nA, so the row
 still has no margin at ff_hot (see signoff/pending).
 
+1.10 Rectifier bias dead after a slow rise
+------------------------------------------
+With the weakened start-up pull-up, the rectifier's beta multiplier did not
+start when the wake bench raised the storage by a ramp. The compensation
+then never came up and EN rose 7.2 us after RF start at tt. The kick now
+comes from VAUX, which rises by about 1 V when RF starts: a 20 fF capacitor
+couples that rise onto the kick node. EN now rises 1.65 to 2.50 us after RF
+start across the corners.
+
+1.11 Feeds of stages 1 to 4 took 5 us to turn on
+-------------------------------------------------
+In a scratch run of the match and multiplier (VSTORE held at 1.2 V,
+-10 dBm, tt) the feed of stage 1 passed 2 nA at 1.7 us and reached 42 nA
+only after 5 us. Its mirror line carried 26 um2 of gate (four w=6 l=1
+feeds) and was driven by the 4 nA of its detector pair. The feeds are now
+w=1 l=2, the mirror diodes w=1 l=8, and the pair carries 6 nA, so the
+line carries a sixth of the gate and the feed reaches 45 nA within 3 us.
+
+1.12 Chain conducting with RF off at 1.95 V
+-------------------------------------------
+With RF off at ff_hot and 1.95 V the multiplier drew 120.6 nA, 61 nA of it
+through the diodes of stage 1 (operating point, scratch run). The lvt
+feeds leaked 2 to 4 nA each at a gate-source voltage of 1 mV, which biased
+every replica to about 0.27 V, and the twelve diodes then conducted from
+VSTORE to VSS. Long mirror diodes hold the lines further from the rail,
+the narrow feeds leak a sixth as much, and the detector's VSTORE side is
+four times wider than its VAUX side, so with VAUX 0.14 to 0.3 V below
+VSTORE almost no current reaches the mirrors. The same point now draws
+80 nA. The deep n-well junction diodes carry none of it: the same run
+without them drew 120.60 nA against 120.61 nA.
+
+1.13 Gate kills released too late
+---------------------------------
+A pull-down from each D1 gate to its anode, driven by an RF-off signal
+taken from the VSTORE feed line, held the gates at their anodes for 3.7 us
+after RF start at tt, because that line itself rose slowly. Lvt feeds at
+l=0.5, tried for speed, leaked 44 nA each with RF off. Both were dropped.
+
+1.14 D2 bodies on the input held node
+-------------------------------------
+With the body of each D2 on its stage's input held node (one p-well a
+stage) the reverse conduction fell and the efficiency at ss_cold rose
+from 12.5% to 13.5%, but the body effect cost D2 its forward drive, and tt
+fell from 16.0% to 14.6% and ff_hot to 12.4% (held scratch runs, 7.1 us).
+The bodies stay on the output held node.
+
+1.15 Single detector tail starved the lower feeds
+-------------------------------------------------
+A single tail shared by both pairs, with the pair in its own p-well to
+spare its gate the 2.6 V of VAUX, lifted the common source above the
+VSTORE mirror line, and the feeds of stages 1 to 4 fell to 1 nA. The two
+pairs keep their own tails, and the four devices with a gate on VAUX or on
+VSTORE are thick-oxide nfet_g5v0d10v5 instead.
+
+1.16 Top feeds too weak
+-----------------------
+With the VAUX feeds at w=1 l=4 (about 12 nA) the top stages lacked Vb and
+the efficiency fell to 12.1% at ff_hot against 13.9% at w=1 l=2 (held
+scratch runs). Stage 4 fed from VAUX as well took VAUX down by about
+0.1 V, starved stage 6 and cost 1.3 points at tt, so stage 4 stays on
+VSTORE.
+
+1.17 Slow settle after RF start
+-------------------------------
+Each RF bench spent most of its run letting the D2 coupling capacitors of
+stages 5 and 6 charge from their feeds. The start-up node ST, lifted by
+VAUX at RF start, now also drives a boost device beside each detector
+tail for about 2 us. Without the boost the efficiency at ss_cold was
+still rising by 1.2 points a microsecond 7 us after RF start. With it the
+efficiency at every corner lies within 0.1 point of its final value from
+9.5 us on (held scratch runs at 40 ps to 16 us), and the step of 20 ps is needed at every corner: at 40 ps the held
+scratch run read 0.22 point high at tt, 0.11 at ss_cold and 0.10 at
+ff_hot.
+
 2. Reference
 ============
 
@@ -231,15 +305,6 @@ string, which lowers the clamp at 500 uA from 1.871 to 1.844 V at tt, and the
 tap balance capacitor grew to 54 fF for the new fast ratio. The samples now
 read 1.815 to 1.930 V (``signoff sim signoff/nunrect.toml clamppoint --corner
 tt``).
-
-1.10 Rectifier bias dead after a slow rise
-------------------------------------------
-With the weakened start-up pull-up, the rectifier's beta multiplier did not
-start when the wake bench raised the storage by a ramp. The compensation
-then never came up and EN rose 7.2 us after RF start at tt. The kick now
-comes from VAUX, which rises by about 1 V when RF starts: a 20 fF capacitor
-couples that rise onto the kick node. EN now rises 1.65 to 2.50 us after RF
-start across the corners.
 
 5. Benches
 ==========
