@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ff_hot
 
 CROSSINGS         := benches/crossings.toml
 CROSSING_CORNERS  := ss_cold_high ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES  := startup thresholds loop
+CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
 .PHONY: harvest test unit signoff pending from-empty crossings convergence clean
@@ -36,26 +36,20 @@ from-empty:
 	    $(SIGNOFF) sim $(OFFLINE) empty --corner $$corner || exit 1; \
 	done
 
-# RF benches at half their step and with every settle 3 us longer, outside CI
-RF_BENCHES  := eff light bootstrap clamp wake stages surge
-CONVERGENCE := $(foreach timing,half long,$(foreach corner,$(CORNERS),\
-               $(foreach bench,$(RF_BENCHES),build/convergence/$(timing)/$(corner)/$(bench))))
+# RF benches at half their step and with every settle 3 us longer, outside
+# CI, each at its row's main condition
+RF_POINTS        := eff,freq=915e6 bootstrap,vhold=1.1 bootstrap,vhold=0.3 \
+                    light clamp wake stages,pin_dbm=-14 surge
+CONVERGENCE_JOBS ?= 3
 
-convergence: $(CONVERGENCE)
-
-build/convergence/%:
-	mkdir -p $(dir $@)
-	$(SIGNOFF) sim $(CONFIG) $(notdir $@) --corner $(word 4,$(subst /, ,$@)) \
-	    -D timing=$(word 3,$(subst /, ,$@)) --out $@ > $@.log
-
-# each block's shortest bench at the corner crossings, outside CI
-crossings:
-	for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(CROSSING_CORNERS); do \
-	        $(SIGNOFF) sim -j $(CROSSING_JOBS) $(CROSSINGS) $$bench --corner $$corner \
-	            --out build/crossings/$$bench/$$corner || exit 1; \
-	    done; \
-	done
+convergence:
+	for timing in half long; do for corner in $(CORNERS); do for point in $(RF_POINTS); do \
+	    echo "$$timing $$corner $$point"; done; done; done | \
+	xargs -P $(CONVERGENCE_JOBS) -n 3 sh -c '\
+	    bench=$${2%%,*}; at=$${2#$$bench}; out=build/convergence/$$0/$$1/$$2; \
+	    mkdir -p $$out; \
+	    $(SIGNOFF) sim -j 1 $(CONFIG) $$bench $${at:+--at $${at#,}} --corner $$1 \
+	        -D timing=$$0 --out $$out > $$out.log 2>&1'
 
 clean:
 	rm -rf build
