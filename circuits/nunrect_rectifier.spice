@@ -19,11 +19,6 @@ XREP  G1    G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2
 XCBP  G1    HIN    sky130_fd_pr__cap_mim_m3_1 w=5    l=5       ; 50 fF
 XCB   G2    P      sky130_fd_pr__cap_mim_m3_1 w=14   l=14      ; about 13x the D2 gate
 XRB   G1    G2     VSS  sky130_fd_pr__res_high_po w=0.35 l=100     ; 100 kohm, RB*CB about 40 ns
-
-* wire-load estimates
-CWP   P     VSS    6f
-CWG1  G1    VSS    2f
-CWG2  G2    VSS    3f
 .ends nunrect_stage
 
 * ----------------------------------------------------------------------------
@@ -142,7 +137,7 @@ XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 +     ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ----------------------------------------------------------------------------
-* Wells and wire loads
+* Wells
 * ----------------------------------------------------------------------------
 * One deep n-well island a stage, tied to the stage's own output so that
 * neither p-well is ever forward biased against it. The parasitic diode
@@ -159,9 +154,4 @@ XJ5S  VSS    H5     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 per
 XJ6L  H5     VSTORE sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
 XJ6S  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
 XJAS  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-
-* pump bottom plates (1.7% of the MIM), spine and aux nodes
-CWRF  RFIN  VSS    100f
-CWVA  VAUX  VSS    5f
-CWPA  PA    VSS    3f
 .ends nunrect_rectifier
