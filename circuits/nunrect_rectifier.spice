@@ -140,18 +140,7 @@ XMF6  G6    PBA    VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 * Wells
 * ----------------------------------------------------------------------------
 * One deep n-well island a stage, tied to the stage's own output so that
-* neither p-well is ever forward biased against it. The parasitic diode
-* models take area and perimeter in m2 and m whatever the scale option.
-XJ1S  VSS    H1     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJ2L  H1     H2     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
-XJ2S  VSS    H2     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJ3L  H2     H3     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
-XJ3S  VSS    H3     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJ4L  H3     H4     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
-XJ4S  VSS    H4     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJ5L  H4     H5     sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
-XJ5S  VSS    H5     sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJ6L  H5     VSTORE sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12  perim=32e-6
-XJ6S  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-XJAS  VSS    VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+* neither p-well is ever forward biased against it. The junctions of the
+* islands come from the layout's extraction, which gives their capacitance
+* but no junction diode, so their leakage is not simulated.
 .ends nunrect_rectifier
