@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # Makefile  Nunrect harvester: typical run, tests and sign-off
 # ----------------------------------------------------------------------------
-SIGNOFF ?= signoff
-CONFIG  := signoff/nunrect.toml
-OFFLINE := benches/offline.toml
-CORNERS := tt ss_cold ff_hot
+SIGNOFF   ?= signoff
+PYTHON_EXE ?= python3
+CONFIG    := signoff/nunrect.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OFFLINE   := benches/offline.toml
+CORNERS   := tt ss_cold ff_hot
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: harvest test unit signoff pending from-empty clean
+.PHONY: harvest test unit signoff pending layout picture from-empty clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest:
@@ -18,8 +21,20 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: pending
-	$(SIGNOFF) run $(CONFIG)
+# every configuration is run even after one fails
+signoff: pending layout
+	status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# drawn multiplier core, written to build/layout
+layout:
+	$(MAGIC) layout/nunrect_rectifier.tcl </dev/null
+	test -f build/layout/nunrect_rectifier.mag
+
+# picture of the drawn core in doc/, outside CI
+picture: layout
+	$(PYTHON_EXE) scripts/layout_picture.py
 
 pending:
 	@echo "Pending items (signoff/pending):"
