@@ -9,7 +9,7 @@
 .param pdbm    = {pin_dbm}
 .param trf     = 0
 .param tsettle = 7u
-.param tstep   = 40p
+.param tstep   = 20p
 .param periods = 200
 .include common/rf.inc
 
