@@ -224,3 +224,59 @@ Each deck copies such a parameter into a local one first (for example
 In ngspice's control language a variable name runs on through dots, so
 ``x$k.g2`` reads the variable ``k.g2``. The decks write ``x{$k}.g2``. A
 ``>`` inside a ``let`` line is a redirection, so the loop bench uses ``gt``.
+
+6. Layout
+=========
+
+Figures in this section are from Magic's DRC (style drc(full)) on the built
+cell and from ``signoff extract signoff/nunrect_rectifier.toml
+nunrect_rectifier``.
+
+6.1 Top-plate landings too close to their capacitors
+----------------------------------------------------
+The coupling and bypass capacitors' top plates were brought down to metal3
+landings 0.8 um below their plates. Magic flagged 78 capm.11 errors, because
+a MIM must keep 1.34 um from any other metal3. The landings are now 1.6 um
+below the plates.
+
+6.2 Gate stubs against the diode strips
+---------------------------------------
+At l=0.2 the generator alternates the gate contacts of D1 and D2 between top
+and bottom. The first stubs from these contacts were drawn with square ends
+that came 0.13 um from the ends of the neighbouring drain and source strips
+(met1.2). The stubs now start at the contact's centre.
+
+6.3 Old cells drawn over
+------------------------
+The script loaded the cell left in ``build/layout`` by the previous run and
+drew over it, which doubled the moved capacitors and gave errors between
+the two copies. The script now deletes ``build/layout`` before it draws.
+
+6.4 Replica contact offset
+--------------------------
+With its bottom gate contact left out, the generator shifts the replica's
+diffusion off the cell's centre, so a via placed at the centre came 0.055 um
+from the gate contact (met1.2). The via is placed at the strip's own centre,
+read from the generated cell.
+
+6.5 Opens found by LVS
+----------------------
+Four opens were found in turn: the VSS trunk met the metal4 rail without a
+via; the auxiliary doubler's island sits higher than the stages', so its
+input bar missed the VSTORE column line; the feed trunks ended under the G1
+lines without a via; and a slip in the script cleared the resistor channel,
+which left the bias resistors' ends unconnected (11 resistors against 8
+after merging). Each column line now spans the input bars of both columns
+it joins, and the missing vias and stubs are drawn.
+
+6.6 Charge current short at ss_cold after extraction
+----------------------------------------------------
+The drawn core's charge bench gave 7.68 uA at ss_cold on the extracted
+netlist, against its 10 uA limit (11.78 uA at tt, 11.84 uA at ff_hot, all at
+a 20 ps step). At 40 ps the same bench gave 7.91 uA extracted, 11.13 uA on
+the schematic with its former wire-load estimates and 8.57 uA on the
+schematic without them. The match is tuned on those estimates, and the
+extracted input capacitance is larger (the extracted efficiency at tt falls
+from 14.4% at 860 MHz to 12.1% at 960 MHz), so its resonance now sits below
+the band. The fix is the match's retune on the extracted typical netlist,
+which is listed in ``signoff/pending``.
