@@ -1,17 +1,24 @@
 # ----------------------------------------------------------------------------
 # Makefile  Nunrect harvester: typical run, tests and sign-off
 # ----------------------------------------------------------------------------
-SIGNOFF ?= signoff
-CONFIG  := signoff/nunrect.toml
-OFFLINE := benches/offline.toml
-CORNERS := tt ss_cold ff_hot
+SIGNOFF   ?= signoff
+PYTHON_EXE ?= python3
+CONFIG    := signoff/nunrect.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OFFLINE   := benches/offline.toml
+CORNERS   := tt ss_cold ff_hot
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+<<<<<<< HEAD
 CROSSINGS         := benches/crossings.toml
 CROSSING_CORNERS  := ss_cold_high ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
 .PHONY: harvest test unit signoff pending from-empty crossings convergence clean
+=======
+.PHONY: harvest test unit signoff pending layout picture from-empty clean
+>>>>>>> layout
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest:
@@ -23,8 +30,20 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: pending
-	$(SIGNOFF) run $(CONFIG)
+# every configuration is run even after one fails
+signoff: pending layout
+	status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# drawn multiplier core, written to build/layout
+layout:
+	$(MAGIC) layout/nunrect_rectifier.tcl </dev/null
+	test -f build/layout/nunrect_rectifier.mag
+
+# picture of the drawn core in doc/, outside CI
+picture: layout
+	$(PYTHON_EXE) scripts/layout_picture.py
 
 pending:
 	@echo "Pending items (signoff/pending):"
