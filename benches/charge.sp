@@ -8,8 +8,7 @@
 
 .param pdbm    = {pin_dbm}
 .param trf     = 0
-.param tsettle = 7u
-.param tstep   = 20p
+.param tsettle = 9u
 .param periods = 200
 .include common/rf.inc
 
@@ -18,10 +17,10 @@ XRECT  RFIN    VSTORE  0       nunrect_rectifier
 VHOLD  VSTORE  0       {vhold}
 
 * settle and window constants for the control section
-BKSET  KSET    0       v = {tsettle}
+BKSET  KSET    0       v = {tfirst}
 BKWIN  KWIN    0       v = {periods}
 
-.tran {tstep} {tsettle + (periods + 5) / freq} 0 {tstep}
+.tran {tstep} {tfirst + (periods + 5) / freq} 0 {tstep}
 
 .control
 save i(vhold) v(kfreq) v(kset) v(kwin)
