@@ -9,16 +9,12 @@ OFFLINE   := benches/offline.toml
 CORNERS   := tt ss_cold ff_hot
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-<<<<<<< HEAD
 CROSSINGS         := benches/crossings.toml
 CROSSING_CORNERS  := ss_cold_high ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
-.PHONY: harvest test unit signoff pending from-empty crossings convergence clean
-=======
-.PHONY: harvest test unit signoff pending layout picture from-empty clean
->>>>>>> layout
+.PHONY: harvest test unit signoff pending layout picture from-empty crossings convergence clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest:
