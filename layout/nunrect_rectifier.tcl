@@ -15,7 +15,7 @@ array set size {
     pump           {w 20   l 20}
     coupling       {w 14   l 14}
     bypass         {w 5    l 5}
-    hold           {w 20   l 20}
+    hold           {w 14   l 14}
     aux_coupling   {w 12   l 12}
     aux_hold       {w 12   l 12}
     kick           {w 3    l 3}
@@ -28,28 +28,30 @@ array set size {
 set bias_pfets {
     MP1    pfet_01v8_lvt  2     2    VSTORE  {NBR    PBR     VSTORE}
     MP2    pfet_01v8_lvt  2     2    VSTORE  {PBR    PBR     VSTORE}
-    MPS    pfet_01v8_lvt  1     2    VSTORE  {PBS    PBS     VSTORE}
-    MF1    pfet_01v8_lvt  6     1    VSTORE  {G1     PBS     VSTORE}
-    MF2    pfet_01v8_lvt  6     1    VSTORE  {G2     PBS     VSTORE}
-    MF3    pfet_01v8_lvt  6     1    VSTORE  {G3     PBS     VSTORE}
-    MF4    pfet_01v8_lvt  6     1    VSTORE  {G4     PBS     VSTORE}
-    MPD    pfet_01v8_lvt  1     2    VAUX    {PBA    PBA     VAUX}
-    MF5    pfet_01v8_lvt  2     1    VAUX    {G5     PBA     VAUX}
-    MF6    pfet_01v8_lvt  2     1    VAUX    {G6     PBA     VAUX}
-    MSU    pfet_01v8      0.42  0.3  VAUX    {ST     VAUX    VAUX}
+    MPS    pfet_01v8_lvt  1     8    VSTORE  {PBS    PBS     VSTORE}
+    MF1    pfet_01v8_lvt  1     2    VSTORE  {G1     PBS     VSTORE}
+    MF2    pfet_01v8_lvt  1     2    VSTORE  {G2     PBS     VSTORE}
+    MF3    pfet_01v8_lvt  1     2    VSTORE  {G3     PBS     VSTORE}
+    MF4    pfet_01v8_lvt  1     2    VSTORE  {G4     PBS     VSTORE}
+    MSU    pfet_01v8      0.42  0.5  VSTORE  {ST     VSTORE  VSTORE}
+    MPD    pfet_01v8_lvt  1     8    VAUX    {PBA    PBA     VAUX}
+    MF5    pfet_01v8_lvt  1     2    VAUX    {G5     PBA     VAUX}
+    MF6    pfet_01v8_lvt  1     2    VAUX    {G6     PBA     VAUX}
 }
 set bias_nfets {
-    MN1    nfet_01v8      4     2    VSS     {NBR    NBR     VSS}
-    MN2A   nfet_01v8      4     2    VSS     {PBR    NBR     NR}
-    MN2B   nfet_01v8      4     2    VSS     {PBR    NBR     NR}
-    MKL    nfet_01v8      1     0.5  VSS     {ST     NBR     VSS}
-    MST    nfet_01v8_lvt  0.42  0.5  VSS     {VSTORE ST      NBR}
-    MT     nfet_01v8      2     2    VSS     {TAIL   NBR     VSS}
-    MGA    nfet_01v8      1     1    VSS     {PBA    VAUX    TAIL}
-    MGB    nfet_01v8      1     1    VSS     {VSTORE VSTORE  TAIL}
-    MTS    nfet_01v8      2     2    VSS     {TAILS  NBR     VSS}
-    MGAS   nfet_01v8      1     1    VSS     {PBS    VAUX    TAILS}
-    MGBS   nfet_01v8      1     1    VSS     {VSTORE VSTORE  TAILS}
+    MN1    nfet_01v8         4     2    VSS     {NBR    NBR     VSS}
+    MN2A   nfet_01v8         4     2    VSS     {PBR    NBR     NR}
+    MN2B   nfet_01v8         4     2    VSS     {PBR    NBR     NR}
+    MKL    nfet_01v8         1     0.5  VSS     {ST     NBR     VSS}
+    MST    nfet_01v8_lvt     0.42  0.5  VSS     {VSTORE ST      NBR}
+    MT     nfet_01v8         2     2    VSS     {TAIL   NBR     VSS}
+    MTB    nfet_01v8         2     0.5  VSS     {TAIL   ST      VSS}
+    MTS    nfet_01v8         3     2    VSS     {TAILS  NBR     VSS}
+    MTBS   nfet_01v8         2     0.5  VSS     {TAILS  ST      VSS}
+    MGA    nfet_g5v0d10v5    1     1    VSS     {PBA    VAUX    TAIL}
+    MGB    nfet_g5v0d10v5    4     1    VSS     {VSTORE VSTORE  TAIL}
+    MGAS   nfet_g5v0d10v5    1     1    VSS     {PBS    VAUX    TAILS}
+    MGBS   nfet_g5v0d10v5    4     1    VSS     {VSTORE VSTORE  TAILS}
 }
 set bias_resistors {
     RBM1   NR     NR1
