@@ -67,5 +67,14 @@ convergence:
 	    $(SIGNOFF) sim -j 1 $(CONFIG) $$bench $${at:+--at $${at#,}} --corner $$1 \
 	        -D timing=$$0 --out $$out > $$out.log 2>&1'
 
+# each block's shortest bench at the corner crossings, outside CI
+crossings:
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        $(SIGNOFF) sim -j $(CROSSING_JOBS) $(CROSSINGS) $$bench --corner $$corner \
+	            --out build/crossings/$$bench/$$corner || exit 1; \
+	    done; \
+	done
+
 clean:
 	rm -rf build
