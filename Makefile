@@ -15,7 +15,7 @@ CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
 .PHONY: harvest test unit signoff pending layout picture from-empty crossings \
-        convergence clean
+        convergence eff-mismatch clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest:
@@ -66,6 +66,11 @@ convergence:
 	    mkdir -p $$out; \
 	    $(SIGNOFF) sim -j 1 $(CONFIG) $$bench $${at:+--at $${at#,}} --corner $$1 \
 	        -D timing=$$0 --out $$out > $$out.log 2>&1'
+
+# efficiency's spread from replica-to-diode matching, outside CI
+eff-mismatch:
+	$(SIGNOFF) sim -j 2 $(CONFIG) eff --corner tt --at freq=915e6 --samples 10 \
+	    --out build/eff-mismatch
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings:

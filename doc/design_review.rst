@@ -128,8 +128,8 @@ The findings and their cover are as follows.
      - A peak detector on P(6) cannot hold VAUX 0.2 to 0.3 V above VSTORE.
      - Medium
      - VAUX comes from an auxiliary doubler standing on VSTORE with its own
-       0.3 pF pump capacitor from RFIN.
-     - stages bench (vaux_v), rfoff bench
+       0.8 pF pump capacitor from RFIN, as large as a main stage's.
+     - stages bench (VAUX at each hold), rfoff bench
      - VAUX 1.56 V with VSTORE held at 1.2 V at -10 dBm (tt), 1.36 V at
        -14 dBm.
    * - R10
@@ -148,6 +148,39 @@ The findings and their cover are as follows.
        ff_hot. With 10 samples at tt the lowest is 16.7 nA.
        reference_startup at most 11.7 us (ss_cold, 1 us ramp).
        reference_draw 41.2 nA at tt.
+   * - R11
+     - With RF off and VSTORE at 1.95 V the multiplier and its bias drew
+       120.6 nA at ff_hot (42.9 nA at tt), over the 100 nA budget, and
+       99.7 nA at 1.5 V. The lvt feeds leaked 2 to 4 nA each, which biased
+       every replica to about 0.27 V, and 61 nA then ran through the diodes
+       of stage 1.
+     - High
+     - The feed mirrors' diodes are w=1 l=8 and the feeds w=1 l=2, so the
+       lines sit further from the rail and each feed leaks a sixth as much,
+       and each detector's VSTORE side is four times wider than its VAUX
+       side. The deep n-well junction diodes left the schematic when the
+       core was drawn, after a run at ff_hot and 1.95 V with and without
+       them (match and multiplier, operating point and 20 us transient)
+       read 120.61 and 120.60 nA.
+     - rfoff bench (row rfoff_draw, at most 100 nA at 1.0, 1.2, 1.5, 1.8
+       and 1.95 V, every corner)
+     - RFOFF_RESULT
+   * - R12
+     - At ss_cold with 1.0 V held, stage 4 stepped -0.085 V at -14 dBm,
+       because its replica is fed from VSTORE and H3 plus Vb lies above it.
+       efficiency_915 had 0.6 point of margin at ss_cold at a converged
+       step before any layout parasitic.
+     - High
+     - Three changes were tried on the match and multiplier with VSTORE
+       held (failure notes 1.14 to 1.16): stage 4 fed from VAUX, the D2
+       bodies on the input held node, and weaker VAUX feeds. Each cost more
+       at another corner than it gained, so the feeds stay as they were and
+       the settle was made faster instead (feed boost, failure note 1.17).
+       The aim of 14% at every corner before layout was missed at ss_cold
+       and ff_hot by about 0.1 point (13.9% at 20 ps, held scratch runs).
+     - stages bench (row stage_step), eff at every corner on the extracted
+       core, doc/attempts/stage_step.rst
+     - STAGES_RESULT
    * - R13
      - The monitor's comparator is a single-stage symmetrical OTA, not the
        specification's two-stage comparator.
@@ -165,9 +198,48 @@ The findings and their cover are as follows.
        bench, not rerun at ff_hot). In a scratch run at ss_cold with
        VSTORE held at 0.9 V, EN fell with VREF 3 mV below the sleep0 tap.
    * - R14
-     - The limiter carries PBIAS and NBIAS ports that nothing inside uses.
+     - The limiter carries PBIAS and NBIAS ports that nothing inside uses,
+       and row D2 gave 0.3 pF for the auxiliary pump against the circuit's
+       0.8 pF.
      - Low
      - The limiter's ports are VSTORE, VSS, VREF and LIMTAP, and every
-       instance follows.
+       instance follows. Row D2 gives 0.8 pF.
      - loop, iq, clamppoint and the whole-circuit benches
      - limiter_stability 55.5 degrees at worst (ss_cold, 1 nF, 200 uA).
+   * - R15
+     - A whole run cost 199 to 265 CPU minutes at a step that was not
+       converged, about 100 to 135 minutes on 2 cores, before the drawn
+       core and the model.
+     - High
+     - The feed lines and a start-up boost bring the compensation to its
+       final state in about 9 us at every corner. The light and stages
+       benches settle once and then step their held voltage in one run,
+       the stages bench simulates only the match and the multiplier, the
+       wake bench presets the storage in 8 us instead of 15, and bootstrap
+       settles for 4 us below 1 V, where the feed bias cannot run.
+     - benches/README.rst (CPU of each bench from the whole run)
+     - CI_RESULT
+   * - R16
+     - The eff point at 40 ps read 13.16% at ss_cold against 12.59% at
+       20 ps, so the step of every RF bench was not converged.
+     - High
+     - Every RF bench runs at 20 ps (surge at 40 ps), set once in
+       common/rf.inc and scaled by the configuration's timing include.
+       ``make convergence`` reruns each RF bench at its main condition at
+       half the step and with every settle 3 us longer.
+     - charge bench at 10 and 20 ps and with a longer settle at every
+       corner; held scratch runs of the match and multiplier
+     - CONV_RESULT
+   * - R17
+     - At 0 dBm VAUX reaches 2.6 V, and the start-up pull-up from VAUX and
+       the detector devices with a gate on VAUX and their body on VSS held
+       2.2 to 2.6 V, above the 1.95 V of the 1.8 V devices. device_voltage
+       read only the diodes and a few auxiliary pairs.
+     - High
+     - The start-up pull-up hangs from VSTORE, and the four detector
+       devices are thick-oxide nfet_g5v0d10v5. device_voltage now reads
+       every terminal pair of every 1.8 V device of the multiplier, and
+       thick_device_voltage every pair of the four thick-oxide ones.
+     - clamp bench (rows device_voltage, at most 1.95 V, and
+       thick_device_voltage, at most 5.5 V, every corner)
+     - STRESS_RESULT

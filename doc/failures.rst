@@ -385,9 +385,3 @@ extracted input capacitance is larger (the extracted efficiency at tt falls
 from 14.4% at 860 MHz to 12.1% at 960 MHz), so its resonance now sits below
 the band. The fix is the match's retune on the extracted typical netlist,
 which is listed in ``signoff/pending``.
-
-6.7 Merge markers left in the Makefile
---------------------------------------
-The merge of the drawn core left conflict markers around the ``.PHONY``
-list, so make stopped with "missing separator" and ``make layout`` could not
-build the cell. The two lists are now joined into one.

@@ -33,7 +33,31 @@ The attempts made so far are listed below.
      - iout 12.87 uA, VAUX 1.560 V, Vb of stage 6 0.405 V
      - iout 1.22 uA, VAUX 1.650 V, Vb of stage 6 0.149 V
 
-The third attempt is the present circuit. In ``signoff run`` it gives stage
+Three more attempts were made on the feed bias, each a scratch run of the
+match and multiplier with VSTORE held (20 ps step). The efficiency columns
+are at -10 dBm, 915 MHz and 1.2 V held after 7.1 us, and the step columns
+at -14 dBm and ss_cold from a staircase of 1.8, 1.5, 1.2 and 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What was tried
+     - Efficiency at tt, ss_cold, ff_hot
+     - Stage 4 at ss_cold, -14 dBm, 1.0 V
+   * - Stage 4 fed from VAUX (16 nA) with the other feeds unchanged
+     - 14.8%, 12.1%, not run; VAUX fell by about 0.1 V
+     - not run
+   * - Every D2 body on its stage's input held node
+     - 14.6%, 13.5%, 12.4%
+     - step 0.06 to 0.08 V, Vb 0.31 to 0.36 V
+   * - Present circuit: long mirror diodes, narrow feeds and a start-up
+       boost of both detector tails
+     - 15.4%, 13.9%, 13.9% (settled, 11 us)
+     - see the stages bench in the whole run
+
+The third attempt of the first table was the circuit of the previous whole
+run. In ``signoff run`` it gave stage
 steps of at least 0.14 V at -10 dBm at tt and ff_hot. At -14 dBm and tt,
 stage 6 steps only 0.027 to 0.055 V with 1.0 to 1.5 V held. At ss_cold the
 worst stage is stage 4 (-0.085 V at -14 dBm and -0.079 V at -10 dBm, both
