@@ -19,7 +19,7 @@ CSTORE VSTORE  0       {cstore}
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = 0
 
-.tran {2*tstep} 40u 0 {2*tstep}
+.tran {tstep} 40u 0 {tstep}
 
 .control
 save v(vstore)

@@ -164,7 +164,7 @@ The findings and their cover are as follows.
        read 120.61 and 120.60 nA.
      - rfoff bench (row rfoff_draw, at most 100 nA at 1.0, 1.2, 1.5, 1.8
        and 1.95 V, every corner)
-     - RFOFF_RESULT
+     - At most 75.2 nA over 1.0 to 1.95 V and the three corners (ff_hot, 1.95 V), from a whole run at 20 ps on the extracted core that was stopped before its last benches.
    * - R12
      - At ss_cold with 1.0 V held, stage 4 stepped -0.085 V at -14 dBm,
        because its replica is fed from VSTORE and H3 plus Vb lies above it.
@@ -180,7 +180,7 @@ The findings and their cover are as follows.
        and ff_hot by about 0.1 point (13.9% at 20 ps, held scratch runs).
      - stages bench (row stage_step), eff at every corner on the extracted
        core, doc/attempts/stage_step.rst
-     - STAGES_RESULT
+     - From the same partial run (extracted, 20 ps): efficiency_915 15.2% at tt, 14.7% at ss_cold and 13.6% at ff_hot; efficiency_band at least 11.2% (ff_hot, 860 MHz); output_light at least 1.579 V. The stages bench had not finished, so stage_step stays pending.
    * - R13
      - The monitor's comparator is a single-stage symmetrical OTA, not the
        specification's two-stage comparator.
@@ -218,7 +218,7 @@ The findings and their cover are as follows.
        wake bench presets the storage in 8 us instead of 15, and bootstrap
        settles for 4 us below 1 V, where the feed bias cannot run.
      - benches/README.rst (CPU of each bench from the whole run)
-     - CI_RESULT
+     - Not met. The partial run at 20 ps used 8 cores for 80 minutes before surge, wake and stages finished, so the RF benches now run at 40 ps (pending items step and ci_time).
    * - R16
      - The eff point at 40 ps read 13.16% at ss_cold against 12.59% at
        20 ps, so the step of every RF bench was not converged.
@@ -229,7 +229,7 @@ The findings and their cover are as follows.
        half the step and with every settle 3 us longer.
      - charge bench at 10 and 20 ps and with a longer settle at every
        corner; held scratch runs of the match and multiplier
-     - CONV_RESULT
+     - Held runs of the match and multiplier read 0.22, 0.11 and 0.10 point higher at 40 ps than at 20 ps (tt, ss_cold, ff_hot). The 10 ps and longer-settle runs were not completed. Not met.
    * - R17
      - At 0 dBm VAUX reaches 2.6 V, and the start-up pull-up from VAUX and
        the detector devices with a gate on VAUX and their body on VSS held
@@ -242,4 +242,4 @@ The findings and their cover are as follows.
        thick_device_voltage every pair of the four thick-oxide ones.
      - clamp bench (rows device_voltage, at most 1.95 V, and
        thick_device_voltage, at most 5.5 V, every corner)
-     - STRESS_RESULT
+     - device_voltage at most 1.804 V and thick_device_voltage at most 2.54 V (ss_cold and tt), from the partial run at 20 ps.
