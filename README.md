@@ -99,59 +99,30 @@ leakage.
 
 ## 3. Results
 
-The figures below come from one whole `signoff run signoff/nunrect.toml` on
-a clean clone, at the tt, ss_cold and ff_hot corners, made before the
-multiplier was drawn. Every figure is from the schematic, and the rows that
-the specification judges on the extracted core are not signed off by these
-figures. "Worst" is the worst corner and
-
-Nothing is drawn yet, so every figure below is from the schematic, and the
-rows that the specification judges on the extracted core are not signed off
-by these figures. The RF rows come from one whole `signoff run signoff/nunrect.toml`
-on a clean clone, at the tt, ss_cold and ff_hot corners, made before the
-two-stage comparator, the low-Vt bias unit and the limiter's wider mirrors
-went in. The rows of the reference, monitor and limiter (and the wake bench's
-rows) were rerun after those changes, one bench at a time with
-`signoff sim signoff/nunrect.toml BENCH --corner CORNER` at tt, ss_cold and
-ff_hot (wake at tt and ss_cold only). "Worst" is the worst corner and
-condition of the row, and `signoff/pending` lists every row not yet met, with
-its figure, and every part not built yet.
+The figures below come from a whole `.ci/run` on a clean clone, with the RF
+benches at a 20 ps step and the multiplier extracted from its layout. The run
+was stopped after 80 minutes, before the surge, wake and stages benches and
+the drawn core's configuration had finished, so those rows have no new
+figure here. The RF benches now run at 40 ps, which reads 0.1 to 0.2 point
+higher in efficiency (see `signoff/pending`). "Worst" is the worst corner and
+condition of the row.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| efficiency_915 | at least 12% | 13.2% | ss_cold, 915 MHz, schematic (15.8% at tt) |
-| efficiency_band | at least 7% | 10.7% | ss_cold, 960 MHz, schematic |
-| efficiency_stretch | at least 20% (stretch) | 15.8% | tt, 915 MHz, schematic |
-| output_light | at least 1.5 V | 1.61 V | ss_cold, schematic |
-| multiplier_startup | at least 10 nA | 418 nA | ss_cold, 1.1 V held, schematic |
-| storage_clamp | at most 1.95 V | 1.800 V | ss_cold, clamp bench, schematic (tt and ff_hot not rerun, at most 1.834 V in the whole run) |
-| enable_rise | at most 5 us | 2.56 us | ss_cold, wake bench, schematic (2.03 us at tt; ff_hot not rerun, 1.71 us in the whole run) |
-| main_function_tt | at least 1.14 V | 1.798 V | tt, wake bench, schematic |
-| main_function | at least 1.14 V | 1.798 V | tt, wake bench, schematic (1.811 V at ss_cold; ff_hot not rerun, 1.801 V in the whole run) |
-| enable_quiet | at most 0.1 V | 15.0 mV | ss_cold, 1 us ramp, range 1, ramp bench, schematic |
-| wake_range0 | 1.14 to 1.26 V | 1.202 to 1.233 V | 30 samples at each corner, thresholds bench, schematic |
-| sleep_range0 | 0.95 to 1.05 V | 0.988 to 1.014 V | 30 samples at each corner, thresholds bench, schematic |
-| wake_range1 | 1.425 to 1.575 V | 1.502 to 1.540 V | 30 samples at each corner, thresholds bench, schematic |
-| sleep_range1 | 1.1875 to 1.3125 V | 1.235 to 1.267 V | 30 samples at each corner, thresholds bench, schematic |
-| iq | at most 500 nA | 211.3 nA | tt, 1.2 V, range 1, iq bench, schematic |
-| limiter_stability | at least 45 degrees | 55.5 degrees | ss_cold, 1 nF, 200 uA, loop bench, schematic |
-| reference_startup | at most 50 us | 11.7 us | ss_cold, 1 us ramp, startup bench, schematic |
-| model_enable, model_agreement | at most 30 us, at most 15% | not built | |
+| efficiency_915 | at least 12% | 13.6% | ff_hot, extracted (15.2% at tt, 14.7% at ss_cold) |
+| efficiency_band | at least 7% | 11.2% | ff_hot, 860 MHz, extracted |
+| efficiency_stretch | at least 20% (stretch) | 15.2% | tt, extracted, missed |
+| output_light | at least 1.5 V | 1.579 V | extracted |
+| multiplier_startup | at least 10 nA | 556 nA | ss_cold, 0.7 V held, extracted |
+| storage_clamp | at most 1.95 V | 1.804 V | ss_cold |
+| device_voltage (project) | at most 1.95 V | 1.804 V | ss_cold, every 1.8 V device |
+| thick_device_voltage (project) | at most 5.5 V | 2.54 V | tt |
+| rfoff_draw (project) | at most 100 nA | 75.2 nA | ff_hot, 1.95 V |
+| enable_rise, main_function, surge_clamp, stage_step, charge_current | | not finished in this run | |
 
-The project adds rows of its own, with the following figures. rfoff_draw,
-surge_clamp and stage_step come from the whole run, the others from the
-`signoff sim` runs named above.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| rfoff_draw | at most 100 nA | 99.7 nA | ff_hot, 1.5 V, schematic |
-| device_voltage | at most 1.95 V | 1.52 V | tt, 0 dBm, schematic |
-| surge_clamp | at most 1.95 V | 1.877 V | ss_cold, empty 1 nF at 0 dBm, schematic |
-| stage_step | at least 0.05 V | -0.085 V | ss_cold, -14 dBm, 1.0 V held, schematic (pending) |
-| reference_draw | at most 45 nA | 41.2 nA | tt, startup bench, schematic |
-| reference_current | at least 15 nA | 16.8 nA | ss_cold, startup bench, schematic (21.6 nA at tt, 30.6 nA at ff_hot) |
-| reference_current_mismatch | at least 15 nA | 16.7 nA | tt, 10 samples, startup bench, schematic |
-| clamp_mismatch | at most 1.95 V | 1.930 V | tt, 500 uA, 30 samples, clamppoint bench, schematic (1.815 V at least) |
+The housekeeping rows (thresholds, enable_quiet, iq, limiter_stability,
+reference_startup and the reference's own rows) are given with their runs in
+`doc/design_review.rst` (rows R10, R13 and R14).
 
 ## 4. Use
 
