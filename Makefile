@@ -18,7 +18,7 @@ CROSSING_JOBS     ?= 2
         convergence eff-mismatch clean
 
 # whole harvester at typical: efficiency across the band and enable time
-harvest:
+harvest: layout
 	$(SIGNOFF) sim $(CONFIG) eff --corner tt
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 
@@ -47,7 +47,7 @@ pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 
 # from-empty start at -14 dBm, 100 us of carrier a corner, outside CI
-from-empty:
+from-empty: layout
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(OFFLINE) empty --corner $$corner || exit 1; \
 	done
@@ -58,7 +58,7 @@ RF_POINTS        := eff,freq=915e6 bootstrap,vhold=1.1 bootstrap,vhold=0.3 \
                     light clamp wake stages,pin_dbm=-14 surge
 CONVERGENCE_JOBS ?= 3
 
-convergence:
+convergence: layout
 	for timing in half long; do for corner in $(CORNERS); do for point in $(RF_POINTS); do \
 	    echo "$$timing $$corner $$point"; done; done; done | \
 	xargs -P $(CONVERGENCE_JOBS) -n 3 sh -c '\
@@ -68,12 +68,12 @@ convergence:
 	        -D timing=$$0 --out $$out > $$out.log 2>&1'
 
 # efficiency's spread from replica-to-diode matching, outside CI
-eff-mismatch:
+eff-mismatch: layout
 	$(SIGNOFF) sim -j 2 $(CONFIG) eff --corner tt --at freq=915e6 --samples 10 \
 	    --out build/eff-mismatch
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings:
+crossings: layout
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \
 	        $(SIGNOFF) sim -j $(CROSSING_JOBS) $(CROSSINGS) $$bench --corner $$corner \

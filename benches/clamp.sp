@@ -27,7 +27,7 @@ save v(vstore) v(xip.rfin) v(xip.xrect.vaux)
 + v(xip.xrect.h1) v(xip.xrect.h2) v(xip.xrect.h3) v(xip.xrect.h4) v(xip.xrect.h5)
 + v(xip.xrect.p1) v(xip.xrect.p2) v(xip.xrect.p3) v(xip.xrect.p4) v(xip.xrect.p5) v(xip.xrect.p6)
 + v(xip.xrect.g1) v(xip.xrect.g2) v(xip.xrect.g3) v(xip.xrect.g4) v(xip.xrect.g5) v(xip.xrect.g6)
-+ v(xip.xrect.x1.g2) v(xip.xrect.x2.g2) v(xip.xrect.x3.g2) v(xip.xrect.x4.g2) v(xip.xrect.x5.g2) v(xip.xrect.x6.g2)
++ v(xip.xrect.gt1) v(xip.xrect.gt2) v(xip.xrect.gt3) v(xip.xrect.gt4) v(xip.xrect.gt5) v(xip.xrect.gt6)
 + v(xip.xrect.pa) v(xip.xrect.ga2) v(xip.xrect.nbr) v(xip.xrect.pbr) v(xip.xrect.nr) v(xip.xrect.st)
 + v(xip.xrect.tail) v(xip.xrect.tails) v(xip.xrect.pba) v(xip.xrect.pbs)
 run
@@ -44,7 +44,7 @@ foreach k 1 2 3 4 5 6
   end
   let pk = v(xip.xrect.p$k)
   let g1k = v(xip.xrect.g$k)
-  let g2k = v(xip.xrect.x{$k}.g2)
+  let g2k = v(xip.xrect.gt$k)
   let worst = max(worst, abs(pk - hlow))
   let worst = max(worst, abs(hhigh - pk))
   let worst = max(worst, abs(g1k - pk))

@@ -8,7 +8,7 @@
 * The D2 gate G2 follows P through CB and takes its DC level from G1 through
 * RB, so D2 runs half a stage step less compensated than D1. Its reverse
 * current at the trough of P is what limits Vb, so this is deliberate.
-.subckt nunrect_stage RFIN HIN P HOUT G1 BLO BHI VSS
+.subckt nunrect_stage RFIN HIN P HOUT G1 G2 BLO BHI VSS
 XCP   P     RFIN   sky130_fd_pr__cap_mim_m3_1 w=20   l=20      ; 0.8 pF, bottom plate on RFIN
 XD1   P     G1     HIN  BLO  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.2 nf=2
 +     ad=2.03 as=4.06 pd=14.6 ps=29.2                             ; best conversion of l=0.2 to 0.5
@@ -26,13 +26,14 @@ XRB   G1    G2     VSS  sky130_fd_pr__res_high_po w=0.35 l=100     ; 100 kohm, R
 * ----------------------------------------------------------------------------
 .subckt nunrect_rectifier RFIN VSTORE VSS
 
-* every stage in isolated p-wells, bodies on their own held nodes
-X1    RFIN  VSS    P1   H1     G1   VSS  H1     VSS  nunrect_stage
-X2    RFIN  H1     P2   H2     G2   H1   H2     VSS  nunrect_stage
-X3    RFIN  H2     P3   H3     G3   H2   H3     VSS  nunrect_stage
-X4    RFIN  H3     P4   H4     G4   H3   H4     VSS  nunrect_stage
-X5    RFIN  H4     P5   H5     G5   H4   H5     VSS  nunrect_stage
-X6    RFIN  H5     P6   VSTORE G6   H5   VSTORE VSS  nunrect_stage
+* every stage in isolated p-wells, bodies on their own held nodes; G is the
+* D1 gate (replica) and GT the D2 gate of each stage
+X1    RFIN  VSS    P1   H1     G1  GT1   VSS  H1     VSS  nunrect_stage
+X2    RFIN  H1     P2   H2     G2  GT2   H1   H2     VSS  nunrect_stage
+X3    RFIN  H2     P3   H3     G3  GT3   H2   H3     VSS  nunrect_stage
+X4    RFIN  H3     P4   H4     G4  GT4   H3   H4     VSS  nunrect_stage
+X5    RFIN  H4     P5   H5     G5  GT5   H4   H5     VSS  nunrect_stage
+X6    RFIN  H5     P6   VSTORE G6  GT6   H5   VSTORE VSS  nunrect_stage
 
 * hold capacitors
 * Half the pump's size. A stage passes about 14 fC a cycle at -10 dBm, so the
