@@ -86,17 +86,20 @@ XRBM3 NR2   NR3    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 XRBM4 NR3   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=800
 
 * start-up and feed boost
-* CST couples VAUX's rise at RF start onto ST, and the off-current of XMSU
-* holds ST up on a slow rise of the storage. XMST then feeds NBR, and XMTB
-* and XMTBS add to both detector tails, until XMKL pulls ST down within a
-* few microseconds. The boost charges the D2 coupling capacitors of the top
-* stages about three times faster than the steady feeds could.
+* ST rises with the storage through the capacitance of XMSU's drain and
+* XMST's gate, and CST couples VAUX's rise at RF start onto it. XMST then
+* pulls PBR down, so the PMOS pair drives NBR up from its dead state; it
+* needs ST only a threshold above VSS, where a device feeding NBR itself
+* would stop a threshold below ST (failure note 1.18). XMTB and XMTBS add to
+* both detector tails until XMKL, once the loop runs, pulls ST down. The
+* boost charges the D2 coupling capacitors of the top stages about three
+* times faster than the steady feeds could.
 XCST  ST    VAUX   sky130_fd_pr__cap_mim_m3_1 w=3    l=3       ; 20 fF against a few fF on ST
 XMSU  ST    VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; from VSTORE, never VAUX
 XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 +     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMST  VSTORE ST    NBR  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XMST  PBR    ST    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RF detector pairs

@@ -159,6 +159,25 @@ efficiency at every corner lies within 0.1 point of its final value from
 scratch run read 0.22 point high at tt, 0.11 at ss_cold and 0.10 at
 ff_hot.
 
+1.18 Bias dead at RF start after a ramped preset
+------------------------------------------------
+On the wake bench (storage ramped to 1.19 V in 5 us with RF off, then
+-10 dBm into 10 pF) EN never rose at tt on the extracted core, and a
+diagnostic transient showed why: the start-up device fed NBR from VSTORE
+with its gate on ST, so it could lift NBR only to a threshold below ST.
+ST, lifted by capacitance alone, sat near 0.55 V, NBR stopped at 0.22 V
+against its 0.45 V running level, and the beta multiplier was still not
+running 9 us after RF start. ST therefore stayed high, the tail boosts
+stayed on, Vb of stage 1 rose to 0.54 V, and the storage fell to 0.99 V
+(0.72 V on the schematic) with the upper feeds out of headroom. A wider
+start-up device, a larger coupling capacitor on ST and a leakier pull-up
+did not change it (scratch runs, tt, schematic). The start-up device now
+pulls PBR down to VSS, which needs ST only a threshold above VSS: NBR runs
+at 0.40 V before RF starts, and EN rises 1.43, 1.92 and 2.79 us after RF
+start at ff_hot, tt and ss_cold (signoff sim signoff/nunrect.toml wake,
+extracted, 40 ps). Efficiency at ss_cold and the draw with RF off did not
+move (14.74% at 915 MHz, 75.25 nA at ff_hot and 1.95 V).
+
 2. Reference
 ============
 

@@ -43,7 +43,7 @@ set bias_nfets {
     MN2A   nfet_01v8         4     2    VSS     {PBR    NBR     NR}
     MN2B   nfet_01v8         4     2    VSS     {PBR    NBR     NR}
     MKL    nfet_01v8         1     0.5  VSS     {ST     NBR     VSS}
-    MST    nfet_01v8_lvt     0.42  0.5  VSS     {VSTORE ST      NBR}
+    MST    nfet_01v8_lvt     0.42  0.5  VSS     {PBR    ST      VSS}
     MT     nfet_01v8         2     2    VSS     {TAIL   NBR     VSS}
     MTB    nfet_01v8         2     0.5  VSS     {TAIL   ST      VSS}
     MTS    nfet_01v8         3     2    VSS     {TAILS  NBR     VSS}
