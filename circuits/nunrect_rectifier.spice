@@ -104,10 +104,13 @@ XMST  PBR    ST    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 
 * RF detector pairs
 * The devices whose gate sits on VAUX are thick-oxide, because VAUX reaches
-* 2.6 V at 0 dBm. The VSTORE side is four times wider, so with RF off, when
-* VAUX sits only 0.14 to 0.3 V below VSTORE, almost nothing reaches the
-* mirrors, while at -14 dBm the 0.16 V that VAUX stands above VSTORE still
-* steers most of the tail.
+* 2.6 V at 0 dBm. With RF off VAUX sits 0.14 to 0.3 V below VSTORE and
+* almost nothing reaches the mirrors. The VAUX pair's VSTORE side is four
+* times wider, so at -14 dBm the 0.12 V that VAUX stands above VSTORE still
+* steers most of its tail to the top feeds. The VSTORE pair's is 32 times
+* wider: at -14 dBm it steers only about half of its tail to the lower
+* feeds, whose draw is then a load on the storage that light load cannot
+* afford, and at -10 dBm, with VAUX 0.35 V above VSTORE, all of it.
 XMT   TAIL  NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
 +     ad=0.58 as=0.58 pd=4.6 ps=4.6                              ; half a branch, 4 nA
 XMTB  TAIL  ST     VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
@@ -121,10 +124,10 @@ XMTS  TAILS NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=2
 +     ad=0.87 as=0.87 pd=6.6 ps=6.6                              ; 6 nA
 XMTBS TAILS ST     VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 +     ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMGAS PBS   VAUX   TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
-+     ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-+     ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMGAS PBS   VAUX   TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1
++     ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMGBS VSTORE VSTORE TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1
++     ad=4.64 as=4.64 pd=32.6 ps=32.6                            ; 32 times XMGAS
 
 * feed mirrors
 * The replicas of stages 1 to 4 sit below VSTORE and take their feed from it.

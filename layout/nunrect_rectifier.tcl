@@ -50,8 +50,8 @@ set bias_nfets {
     MTBS   nfet_01v8         2     0.5  VSS     {TAILS  ST      VSS}
     MGA    nfet_g5v0d10v5    1     1    VSS     {PBA    VAUX    TAIL}
     MGB    nfet_g5v0d10v5    4     1    VSS     {VSTORE VSTORE  TAIL}
-    MGAS   nfet_g5v0d10v5    1     1    VSS     {PBS    VAUX    TAILS}
-    MGBS   nfet_g5v0d10v5    4     1    VSS     {VSTORE VSTORE  TAILS}
+    MGAS   nfet_g5v0d10v5    0.5   1    VSS     {PBS    VAUX    TAILS}
+    MGBS   nfet_g5v0d10v5    16    1    VSS     {VSTORE VSTORE  TAILS}
 }
 set bias_resistors {
     RBM1   NR     NR1
