@@ -178,6 +178,23 @@ start at ff_hot, tt and ss_cold (signoff sim signoff/nunrect.toml wake,
 extracted, 40 ps). Efficiency at ss_cold and the draw with RF off did not
 move (14.74% at 915 MHz, 75.25 nA at ff_hot and 1.95 V).
 
+1.19 Light load starved by the lower feeds
+------------------------------------------
+At ss_cold the light bench read 1.421 V against the 1.5 V of output_light
+(whole run, extracted, 40 ps). The feeds of stages 1 to 4 drew about 45 nA
+each from the storage, a load that the multiplier, with its top three
+stages nearly uncompensated at -14 dBm, could not carry above 1.5 V. Halving
+the feeds' current raised the net current at 1.5 V from +8 to +256 nA but
+cost 1.3 points of efficiency at ff_hot. The VSTORE side of the lower
+feeds' detector pair is now 32 times as wide as its VAUX side (it was four
+times): at -14 dBm, with VAUX 0.12 V above VSTORE, it steers about half of
+its tail to the feeds, and at -10 dBm all of it. The bench also read low
+because it drew a straight line from 1.4 to 1.6 V across a current that
+falls faster above 1.5 V; it now holds 1.5 V as well. output_light reads
+1.536 V at ss_cold, and efficiency_915 14.20% there and 13.71% at ff_hot
+(signoff sim, extracted, 40 ps). The attempts are in the attempts record
+of output_light.
+
 2. Reference
 ============
 
