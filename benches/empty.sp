@@ -11,6 +11,7 @@
 .param freq = 915e6
 .param rsel = 0
 .param trf  = 0
+.param tsettle = 0
 .include common/rf.inc
 .include common/ports.inc
 
