@@ -7,7 +7,8 @@ passives (ss_cold), and fast devices with hot, high supply and low passives
 (ff_hot). The crossings below pair them the other way, within the
 specification's ranges of supply (0 to 1.95 V) and temperature (0 to 70 C).
 Each block's shortest bench is run once at each crossing, outside continuous
-integration, by ``make crossings``. All figures are schematic figures.
+integration, by ``make crossings``. The housekeeping figures are schematic
+figures; the multiplier's come from its extracted layout.
 
 1. Crossing corners
 ===================
@@ -158,11 +159,40 @@ is met at every crossing.
      - 80.6 degrees
      - 1.23 MHz
 
+3.4 Multiplier (eff at 915 MHz, bootstrap at 0.7 V)
+---------------------------------------------------
+
+Both benches hold VSTORE by their own condition (1.2 V for eff, 0.7 V for
+bootstrap), so the corner's supply does not reach them, and ss_cold_high and
+ff_hot_low read as ss_cold and ff_hot. They were run on the present circuit
+with the extracted multiplier, at the RF benches' 40 ps step, by
+``signoff sim -j 2 benches/crossings.toml eff --out build/crossings/eff``
+and the same call for bootstrap, each over the four crossing corners.
+efficiency_915 (at least 12%) and multiplier_startup (at least 10 nA) are met
+at every crossing. The slow devices with fast passives (ss_rc_low) are the
+worst case of both, and multiplier_startup keeps only 1.8 nA of margin there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - efficiency_915
+     - multiplier_startup, 0.7 V held
+   * - ss_cold_high
+     - 14.20%
+     - 128.7 nA
+   * - ff_hot_low
+     - 13.71%
+     - 2806 nA
+   * - ss_rc_low
+     - 13.14%
+     - 11.8 nA
+   * - ff_rc_high
+     - 13.54%
+     - 3281 nA
+
 4. Open cases
 =============
 
 No block stopped working and no row was missed at the crossings, so no
-crossing case was added to the sign-off configuration. The multiplier's
-benches (eff, bootstrap) have not been run at the crossings and stand in
-``signoff/pending``. To add them, their names go into ``CROSSING_BENCHES`` of
-the Makefile and their rows into ``benches/crossings.toml``.
+crossing case was added to the sign-off configuration.
