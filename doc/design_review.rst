@@ -164,7 +164,8 @@ The findings and their cover are as follows.
        read 120.61 and 120.60 nA.
      - rfoff bench (row rfoff_draw, at most 100 nA at 1.0, 1.2, 1.5, 1.8
        and 1.95 V, every corner)
-     - At most 75.2 nA over 1.0 to 1.95 V and the three corners (ff_hot, 1.95 V), from a whole run at 20 ps on the extracted core that was stopped before its last benches.
+     - At most 72.2 nA over 1.0 to 1.95 V and the three corners (ff_hot,
+       1.95 V), 44.0 nA at tt, from the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps).
    * - R12
      - At ss_cold with 1.0 V held, stage 4 stepped -0.085 V at -14 dBm,
        because its replica is fed from VSTORE and H3 plus Vb lies above it.
@@ -180,7 +181,15 @@ The findings and their cover are as follows.
        and ff_hot by about 0.1 point (13.9% at 20 ps, held scratch runs).
      - stages bench (row stage_step), eff at every corner on the extracted
        core, doc/attempts/stage_step.rst
-     - From the same partial run (extracted, 20 ps): efficiency_915 15.2% at tt, 14.7% at ss_cold and 13.6% at ff_hot; efficiency_band at least 11.2% (ff_hot, 860 MHz); output_light at least 1.579 V. The stages bench had not finished, so stage_step stays pending.
+     - From the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps): efficiency_915 15.25% at tt, 14.20% at
+       ss_cold and 13.71% at ff_hot; efficiency_band at least 11.43%
+       (ff_hot, 860 MHz); output_light at least 1.536 V (ss_cold);
+       stage_step at least 0.055 V (ss_cold, -14 dBm), met. Two later
+       repairs brought these: the bias start-up (failure note 1.18) and the
+       wider VSTORE side of the lower feeds' detector, with the light bench
+       holding 1.5 V as well (failure note 1.19, attempts record of
+       output_light). The 14% aim is met at tt and ss_cold and missed at
+       ff_hot by 0.3 point.
    * - R13
      - The monitor's comparator is a single-stage symmetrical OTA, not the
        specification's two-stage comparator.
@@ -194,8 +203,9 @@ The findings and their cover are as follows.
      - Wake and sleep points within 1.202 to 1.233 V, 0.988 to 1.014 V,
        1.502 to 1.540 V and 1.235 to 1.267 V over 30 samples at each corner;
        sigma of wake0 6.6 mV at tt. Highest EN 15.0 mV on the ramps. iq
-       211.3 nA. enable_rise 2.03 us at tt and 2.56 us at ss_cold (wake
-       bench, not rerun at ff_hot). In a scratch run at ss_cold with
+       211.3 nA. enable_rise 1.81, 2.42 and 1.39 us at tt, ss_cold and
+       ff_hot (the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps)), after the multiplier's bias start-up was
+       repaired (failure note 1.18). In a scratch run at ss_cold with
        VSTORE held at 0.9 V, EN fell with VREF 3 mV below the sleep0 tap.
    * - R14
      - The limiter carries PBIAS and NBIAS ports that nothing inside uses,
@@ -223,13 +233,22 @@ The findings and their cover are as follows.
      - The eff point at 40 ps read 13.16% at ss_cold against 12.59% at
        20 ps, so the step of every RF bench was not converged.
      - High
-     - Every RF bench runs at 20 ps (surge at 40 ps), set once in
-       common/rf.inc and scaled by the configuration's timing include.
-       ``make convergence`` reruns each RF bench at its main condition at
-       half the step and with every settle 3 us longer.
+     - The step is set once in common/rf.inc and scaled by the
+       configuration's timing include, and ``make convergence`` reruns each
+       RF bench at its main condition at half the step and with every
+       settle 3 us longer. A whole run at 20 ps does not fit the time of
+       continuous integration, so the RF benches run at 40 ps, and the
+       surge bench at 80 ps, where its peak is within 1.2 mV of the 40 ps
+       figure at every corner.
      - charge bench at 10 and 20 ps and with a longer settle at every
        corner; held scratch runs of the match and multiplier
-     - Held runs of the match and multiplier read 0.22, 0.11 and 0.10 point higher at 40 ps than at 20 ps (tt, ss_cold, ff_hot). The 10 ps and longer-settle runs were not completed. Not met.
+     - Held runs of the match and multiplier read 0.22, 0.11 and 0.10 point
+       higher at 40 ps than at 20 ps (tt, ss_cold, ff_hot), so 40 ps is not
+       converged. A shorter settle was tried and is not converged either:
+       with 6 us instead of 9 us, efficiency_915 read 13.48% against 14.20%
+       at ss_cold and output_light 1.523 V against 1.536 V (signoff sim,
+       extracted, 40 ps). The 10 ps and longer-settle runs of ``make
+       convergence`` were not run. Not met (pending item step).
    * - R17
      - At 0 dBm VAUX reaches 2.6 V, and the start-up pull-up from VAUX and
        the detector devices with a gate on VAUX and their body on VSS held
@@ -242,4 +261,5 @@ The findings and their cover are as follows.
        thick_device_voltage every pair of the four thick-oxide ones.
      - clamp bench (rows device_voltage, at most 1.95 V, and
        thick_device_voltage, at most 5.5 V, every corner)
-     - device_voltage at most 1.804 V and thick_device_voltage at most 2.54 V (ss_cold and tt), from the partial run at 20 ps.
+     - device_voltage at most 1.806 V (ff_hot) and thick_device_voltage
+       at most 2.535 V (ff_hot), from the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps).
