@@ -63,3 +63,12 @@ stage 6 steps only 0.027 to 0.055 V with 1.0 to 1.5 V held. At ss_cold the
 worst stage is stage 4 (-0.085 V at -14 dBm and -0.079 V at -10 dBm, both
 with 1.0 V held): its replica is fed from VSTORE, and H3 plus Vb then comes
 too close to VSTORE for the feed. The row stays pending.
+
+2. Present result
+=================
+
+After the bias start-up repair and the wider VSTORE side of the lower feeds'
+detector (failure notes 1.18 and 1.19), the whole ``.ci/run`` on a clean
+clone (``signoff run signoff/nunrect.toml``, extracted multiplier, 40 ps)
+gave a smallest stage step of 0.055 V at ss_cold and -14 dBm, 0.133 V at
+ff_hot and 0.159 V at tt, so the row is met, with 5 mV of margin at ss_cold.
