@@ -69,7 +69,8 @@ convergence: layout
 
 # efficiency's spread from replica-to-diode matching, outside CI
 eff-mismatch: layout
-	$(SIGNOFF) sim -j 2 $(CONFIG) eff --corner tt --at freq=915e6 --samples 10 \
+	$(SIGNOFF) sim -j 2 $(CONFIG) eff --corner tt \
+	    --at freq=915e6 --at pin_dbm=-10 --at range=1 --at vhold=1.2 --samples 10 \
 	    --out build/eff-mismatch
 
 # each block's shortest bench at the corner crossings, outside CI
