@@ -228,7 +228,13 @@ The findings and their cover are as follows.
        wake bench presets the storage in 8 us instead of 15, and bootstrap
        settles for 4 us below 1 V, where the feed bias cannot run.
      - benches/README.rst (CPU of each bench from the whole run)
-     - Not met. The partial run at 20 ps used 8 cores for 80 minutes before surge, wake and stages finished, so the RF benches now run at 40 ps (pending items step and ci_time).
+     - Not met. A whole .ci/run on a clean clone (RF benches at 40 ps,
+       surge at 80 ps, extracted multiplier) used 220 CPU minutes in 34.6
+       minutes on 8 cores, with niced offline runs sharing the machine;
+       eff takes 49, surge 42, bootstrap 31, light 27, wake 26 and stages
+       23 CPU minutes over the three corners. A settle of 6 us and the
+       clamp bench at 80 ps were tried and are not converged (pending items
+       ci_time and step).
    * - R16
      - The eff point at 40 ps read 13.16% at ss_cold against 12.59% at
        20 ps, so the step of every RF bench was not converged.

@@ -99,7 +99,7 @@ model_agreement, whose model is not built yet.
 | output_light | at least 1.5 V | 1.536 V | 36 mV | ss_cold; 1.605 V tt, 1.569 V ff_hot |
 | multiplier_startup | at least 10 nA | 128.7 nA | 118.7 nA | ss_cold, 0.7 V held |
 | storage_clamp | at most 1.95 V | 1.804 V | 146 mV | ss_cold |
-| surge_clamp | at most 1.95 V | SURGE_WORST | SURGE_MARGIN | ss_cold, empty 1 nF at 0 dBm |
+| surge_clamp | at most 1.95 V | 1.846 V | 104 mV | ss_cold, empty 1 nF at 0 dBm |
 | enable_rise | at most 5 us | 2.42 us | 2.58 us | ss_cold; 1.81 us tt, 1.39 us ff_hot |
 | main_function | at least 1.14 V | 1.766 V | 0.626 V | ff_hot |
 | enable_quiet | at most 0.1 V | 0.015 V | 0.085 V | tt, 1 us ramp |
