@@ -122,8 +122,10 @@ The findings and their cover are as follows.
      - The limiter's tail is driven by LIMTAP and it uses no reference bias,
        so it clamps whether the reference runs or not.
      - surge bench (row surge_clamp, at most 1.95 V, every corner)
-     - Highest VSTORE 1.877 V (ss_cold); VSTORE passes 1.7 V 27 to 30 us
-       after RF starts.
+     - Highest VSTORE 1.846 V (ss_cold), 1.831 V at tt and 1.815 V at
+       ff_hot, from the whole .ci/run on a clean clone (extracted
+       multiplier, surge bench at 80 ps); VSTORE passes 1.7 V 24 to 27 us
+       after RF starts (signoff sim surge, the same step).
    * - D2
      - A peak detector on P(6) cannot hold VAUX 0.2 to 0.3 V above VSTORE.
      - Medium

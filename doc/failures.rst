@@ -419,5 +419,17 @@ the schematic with its former wire-load estimates and 8.57 uA on the
 schematic without them. The match is tuned on those estimates, and the
 extracted input capacitance is larger (the extracted efficiency at tt falls
 from 14.4% at 860 MHz to 12.1% at 960 MHz), so its resonance now sits below
-the band. The fix is the match's retune on the extracted typical netlist,
-which is listed in ``signoff/pending``.
+the band. The match was retuned once on the extracted typical netlist
+(50 nH, 9 by 9 um MIM), and charge_current now reads 12.92, 12.01 and
+11.73 uA at tt, ss_cold and ff_hot (the whole .ci/run, extracted, 40 ps).
+
+6.7 Clamp bench probing a net that the extraction renames
+---------------------------------------------------------
+On the extracted core the clamp bench stopped with an ngspice error at
+every corner, because it read each D2 gate as a net inside the stage
+subcircuit (x1.g2), and the extracted cell is flat, with that net named
+x1_g2. The D2 gates are now ports of the stage subcircuit, named GT1 to GT6
+at the multiplier's top level, so the schematic and the extraction give
+them the same name; LVS still matches and the clamp bench reads them at
+every corner.
+
