@@ -8,7 +8,8 @@
 
 .param pdbm    = {pin_dbm}
 .param trf     = 0
-.param tsettle = 9u
+* from 13 to 16 us of settle the held efficiency moved 0.08 point or less
+.param tsettle = 13u
 .param periods = 200
 .include common/rf.inc
 

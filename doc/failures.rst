@@ -195,6 +195,46 @@ falls faster above 1.5 V; it now holds 1.5 V as well. output_light reads
 (signoff sim, extracted, 40 ps). The attempts are in the attempts record
 of output_light.
 
+1.20 Held efficiency still drifting after 9 us
+----------------------------------------------
+The note on the slow settle (1.17) no longer holds on the present circuit.
+Held runs of the eff point (915 MHz, -10 dBm, 1.2 V held, range 1, the
+multiplier extracted, the bench's deck with a longer settle, one run a
+corner) read the efficiency over the 200 periods that end at each
+microsecond after RF start. At 40 ps it read 15.26% at 9 us, 15.11% at
+13 us and 15.10% at 16 us at tt; 14.20%, 13.72% and 13.64% at ss_cold
+(after a peak of 14.35% at 8 us); and 13.68%, 13.64% and 13.63% at ff_hot.
+The bench's 9 us settle therefore overstated efficiency_915 by 0.56 point
+at ss_cold. At 20 ps and 13 us the same runs read 15.07%, 13.58% and
+13.53%, so 40 ps is also not converged at ss_cold and ff_hot (0.14 and
+0.11 point).
+
+Cause, from the same runs at tt with the feeds and held nodes probed: the
+feeds of stages 5 and 6 run out of headroom under VAUX. G6 settles 6 to
+15 mV below VAUX, so its feed works in triode and stage 6's Vb is VAUX
+less H5 (0.38 V, against 0.46 V in stage 1). After its start overshoot
+VAUX falls slowly (1.59 V at 2 us, 1.43 V at 11 us); as stage 6 loses
+compensation H5 rises (1.01 V to 1.04 V), which takes more from its Vb.
+The housekeeping draw stays at 0.21 uA throughout, so the drift is the
+multiplier's. Three changes to single parts were tried at tt, at 80 ps unless named: a
+6 by 6 um VAUX hold capacitor settled VAUX in about 6 us, but the
+efficiency still fell 0.2 point from 7 to 12 us; DA1's gate on VSTORE in
+place of VAUX left VAUX at 1.43 V; and without the ST boost (at 40 ps)
+the efficiency at 10 us moved by 0.05 point and drifted as before. As a diagnostic, the two top feeds and their mirror were put on
+an ideal 1.9 V source: at 14 us the efficiency read 15.63% at tt and
+15.89% at ss_cold, against 15.03% and 13.61% on the circuit at the same
+step (80 ps), so the starved top stages cost about 0.6 point at tt and
+2.3 points at ss_cold. At ss_cold the efficiency then still rose slowly
+at 14 us, so the lower feeds on VSTORE may hold a slow mode of their own
+(not probed).
+
+Fix in the benches: eff and the drawn core's charge bench settle for 13 us,
+from which the held efficiency moved 0.08 point or less to 16 us at every
+corner. Not yet fixed in the circuit: the top feeds need a node with
+headroom of their own; until then the RF benches are neither settled nor
+stepped as finely as a converged figure needs within the time of
+continuous integration (pending items step and ci_time).
+
 2. Reference
 ============
 

@@ -3,9 +3,13 @@
 * ----------------------------------------------------------------------------
 * The deck sets pdbm (available power in dBm), freq, trf (the carrier's
 * start) and tsettle (the settle before its first window). The step is
-* 40 ps so that a whole run fits the time of continuous integration; at
-* 20 ps the held efficiency reads 0.1 to 0.2 point lower. step_scale and
-* settle_extra come from the timing include of the configuration.
+* 40 ps so that a whole run fits the time of continuous integration; with
+* the held efficiency settled for 13 us, 20 ps reads 0.03 (tt), 0.14
+* (ss_cold) and 0.11 (ff_hot) point lower (benches/README.rst, section 3).
+* step_scale and settle_extra come from the timing include of the
+* configuration. KLU solves the same equations about 8% faster than the
+* default sparse solver and gave the same held current to seven digits.
+.option klu
 .param pavail = {1e-3*pwr(10, pdbm/10)}
 .param vsrc   = {2*sqrt(2*50*pavail)}
 .param tstep  = {40p*step_scale}
