@@ -183,15 +183,20 @@ The findings and their cover are as follows.
        and ff_hot by about 0.1 point (13.9% at 20 ps, held scratch runs).
      - stages bench (row stage_step), eff at every corner on the extracted
        core, doc/attempts/stage_step.rst
-     - From the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps): efficiency_915 15.25% at tt, 14.20% at
-       ss_cold and 13.71% at ff_hot; efficiency_band at least 11.43%
-       (ff_hot, 860 MHz); output_light at least 1.536 V (ss_cold);
-       stage_step at least 0.055 V (ss_cold, -14 dBm), met. Two later
-       repairs brought these: the bias start-up (failure note 1.18) and the
-       wider VSTORE side of the lower feeds' detector, with the light bench
-       holding 1.5 V as well (failure note 1.19, attempts record of
-       output_light). The 14% aim is met at tt and ss_cold and missed at
-       ff_hot by 0.3 point.
+     - From the whole .ci/run on a clean clone on 2026-12-22 (signoff run
+       signoff/nunrect.toml, extracted multiplier, 40 ps, eff settled for
+       13 us): efficiency_915 15.11% at tt, 13.73% at ss_cold and 13.68% at
+       ff_hot; efficiency_band at least 11.43% (ff_hot, 860 MHz);
+       output_light at least 1.523 V (ss_cold); stage_step at least
+       0.055 V (ss_cold, -14 dBm), met. Two later repairs brought these:
+       the bias start-up (failure note 1.18) and the wider VSTORE side of
+       the lower feeds' detector, with the light bench holding 1.5 V as
+       well (failure note 1.19, attempts record of output_light). The 14%
+       aim is met at tt and missed at ss_cold and ff_hot by about 0.3
+       point. The top feeds run out of headroom under VAUX (failure note
+       1.20); a diagnostic run with them on an ideal supply read 0.6 point
+       more at tt and 2.3 points more at ss_cold, so that is where the
+       next gain lies.
    * - R13
      - The monitor's comparator is a single-stage symmetrical OTA, not the
        specification's two-stage comparator.
@@ -230,13 +235,15 @@ The findings and their cover are as follows.
        wake bench presets the storage in 8 us instead of 15, and bootstrap
        settles for 4 us below 1 V, where the feed bias cannot run.
      - benches/README.rst (CPU of each bench from the whole run)
-     - Not met. A whole .ci/run on a clean clone (RF benches at 40 ps,
-       surge at 80 ps, extracted multiplier) used 220 CPU minutes in 34.6
-       minutes on 8 cores, with niced offline runs sharing the machine;
-       eff takes 49, surge 42, bootstrap 31, light 27, wake 26 and stages
-       23 CPU minutes over the three corners. A settle of 6 us and the
-       clamp bench at 80 ps were tried and are not converged (pending items
-       ci_time and step).
+     - Not met. A whole .ci/run on a clean clone on 2026-12-22 (RF
+       benches at 40 ps, surge at 80 ps, eff and charge settled for 13 us,
+       KLU, extracted multiplier) used 200.8 CPU minutes in 36.0 minutes on
+       8 cores; by run folder eff takes 75, bootstrap 41, light 35, surge
+       32, stages 18 and wake 18 minutes over the three corners (wall time
+       with contention). KLU saved about 8%, and the longer settle of eff
+       cost more than that. A settle of 6 us and the clamp bench at 80 ps
+       were tried earlier and are not converged (pending items ci_time and
+       step).
    * - R16
      - The eff point at 40 ps read 13.16% at ss_cold against 12.59% at
        20 ps, so the step of every RF bench was not converged.
@@ -246,17 +253,24 @@ The findings and their cover are as follows.
        RF bench at its main condition at half the step and with every
        settle 3 us longer. A whole run at 20 ps does not fit the time of
        continuous integration, so the RF benches run at 40 ps, and the
-       surge bench at 80 ps, where its peak is within 1.2 mV of the 40 ps
+       surge bench at 80 ps, where its peak is within 1.0 mV of the 40 ps
        figure at every corner.
-     - charge bench at 10 and 20 ps and with a longer settle at every
-       corner; held scratch runs of the match and multiplier
-     - Held runs of the match and multiplier read 0.22, 0.11 and 0.10 point
-       higher at 40 ps than at 20 ps (tt, ss_cold, ff_hot), so 40 ps is not
-       converged. A shorter settle was tried and is not converged either:
-       with 6 us instead of 9 us, efficiency_915 read 13.48% against 14.20%
-       at ss_cold and output_light 1.523 V against 1.536 V (signoff sim,
-       extracted, 40 ps). The 10 ps and longer-settle runs of ``make
-       convergence`` were not run. Not met (pending item step).
+     - ``make convergence`` and ``make convergence-charge`` at every
+       corner; held runs of the eff point to 16 us at 40 ps and to 13 us
+       at 20 ps at every corner
+     - Not met (pending item step). ``make convergence`` and ``make
+       convergence-charge`` were run at every corner on 2026-12-22 (benches
+       README, section 5): clamp and surge are converged; at half the step
+       efficiency_915 moved 0.03, 0.14 and 0.11 point (tt, ss_cold,
+       ff_hot), and with 3 us more settle 0.02, 0.08 and 0.01 point.
+       output_light at ss_cold read 1.523 V, 1.623 V at half the step and
+       1.602 V with the longer settle, and stage_step at ss_cold 0.055,
+       0.117 and 0.084 V. Held runs to 16 us showed why (failure note
+       1.20): the top feeds settle slowly, so the held figures depend on
+       the step and the settle; the earlier 9 us settle overstated
+       efficiency_915 at ss_cold by 0.56 point, and eff now settles for
+       13 us. A converged step and settle for every held bench does not
+       fit the 200 CPU minutes of a whole run with the present circuit.
    * - R17
      - At 0 dBm VAUX reaches 2.6 V, and the start-up pull-up from VAUX and
        the detector devices with a gate on VAUX and their body on VSS held

@@ -81,22 +81,25 @@ leakage.
 
 ## 3. Results
 
-The figures below come from one whole `.ci/run` on a clean clone
-(`signoff run signoff/nunrect.toml`), with the multiplier extracted from its
-layout and every other block simulated from its schematic. The RF benches
-run at a 40 ps step and the surge bench at 80 ps; 40 ps is not yet shown
-converged (it read 0.1 to 0.2 point of efficiency high against 20 ps in held
-runs, see `signoff/pending`). "Worst" is the worst corner and condition of
-the row, and the margin is the worst figure's distance from the limit. The
-verdict was SIGNOFF OPEN: every row is met except model_enable and
-model_agreement, whose model is not built yet.
+The figures below come from one whole `.ci/run` on a clean clone on
+2026-12-22 (`signoff run signoff/nunrect.toml`), with the multiplier
+extracted from its layout and every other block simulated from its
+schematic. The RF benches run at a 40 ps step and the surge bench at 80 ps;
+eff settles for 13 us. Only the clamp and surge benches are shown converged:
+`make convergence` moved efficiency_915 by 0.14 point at ss_cold at half
+the step, and output_light and stage_step at ss_cold read 79 to 100 mV and
+29 to 62 mV higher at half the step or with a longer settle (benches
+README, section 5, and `signoff/pending`). "Worst" is the worst corner and
+condition of the row, and the margin is the worst figure's distance from the
+limit. The verdict was SIGNOFF OPEN: every row is met except model_enable
+and model_agreement, whose model is not built yet.
 
 | Row | Limit | Worst | Margin | Where, and the other corners |
 |---|---|---|---|---|
-| efficiency_915 | at least 12% | 13.71% | 1.71 points | ff_hot; 15.25% tt, 14.20% ss_cold |
-| efficiency_band | at least 7% | 11.43% | 4.43 points | ff_hot, 860 MHz; 12.15% ss_cold at 960 MHz, 14.01% tt |
-| efficiency_stretch | at least 20% (stretch) | 15.25% | missed by 4.75 points | tt |
-| output_light | at least 1.5 V | 1.536 V | 36 mV | ss_cold; 1.605 V tt, 1.569 V ff_hot |
+| efficiency_915 | at least 12% | 13.68% | 1.68 points | ff_hot; 15.11% tt, 13.73% ss_cold |
+| efficiency_band | at least 7% | 11.43% | 4.43 points | ff_hot, 860 MHz; 11.80% ss_cold at 960 MHz, 13.90% tt at 860 MHz |
+| efficiency_stretch | at least 20% (stretch) | 15.11% | missed by 4.89 points | tt |
+| output_light | at least 1.5 V | 1.523 V | 23 mV | ss_cold; 1.605 V tt, 1.569 V ff_hot |
 | multiplier_startup | at least 10 nA | 128.7 nA | 118.7 nA | ss_cold, 0.7 V held |
 | storage_clamp | at most 1.95 V | 1.804 V | 146 mV | ss_cold |
 | surge_clamp | at most 1.95 V | 1.846 V | 104 mV | ss_cold, empty 1 nF at 0 dBm |
@@ -119,7 +122,8 @@ model_agreement, whose model is not built yet.
 
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
-multiplier_startup at least 11.8 nA there, both at ss_rc_low.
+multiplier_startup at least 11.8 nA there, both at ss_rc_low, with the
+eff bench's former 9 us settle; they were not rerun with 13 us.
 
 ## 4. Use
 
@@ -135,8 +139,10 @@ corner. It takes about 100 us of carrier a corner and is kept out of
 continuous integration. `make crossings` runs the shortest bench of the
 reference, monitor, limiter and multiplier at the corner crossings of
 `benches/crossings.toml`, `make eff-mismatch` runs efficiency_915 at tt with
-10 mismatch samples, and `make convergence` reruns the RF benches at half
-their step and with a longer settle, all outside continuous integration.
+10 mismatch samples, and `make convergence` (with `make convergence-charge`
+for the drawn core's bench) reruns the RF benches at half their step and
+with a longer settle, all outside continuous integration; the benches
+README records the last such run.
 
 ## 5. Ports
 
