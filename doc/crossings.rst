@@ -65,7 +65,7 @@ made by ``make crossings CROSSING_JOBS=1``. The benches are those of the
 sign-off configuration, and the rows are copies of its rows without mismatch
 samples. The eff and bootstrap figures were made while eff settled for 9 us
 and before the RF decks solved with KLU; they were not rerun after eff's
-settle became 13 us, and the convergence record in the benches README shows
+settle became 13 us, and the convergence record in Nunrect benches (section 5) shows
 how far such held figures move with a longer settle.
 
 3. Results

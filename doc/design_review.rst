@@ -259,8 +259,8 @@ The findings and their cover are as follows.
        corner; held runs of the eff point to 16 us at 40 ps and to 13 us
        at 20 ps at every corner
      - Not met (pending item step). ``make convergence`` and ``make
-       convergence-charge`` were run at every corner on 2026-12-22 (benches
-       README, section 5): clamp and surge are converged; at half the step
+       convergence-charge`` were run at every corner on 2026-12-22 (Nunrect
+       benches, section 5): clamp and surge are converged; at half the step
        efficiency_915 moved 0.03, 0.14 and 0.11 point (tt, ss_cold,
        ff_hot), and with 3 us more settle 0.02, 0.08 and 0.01 point.
        output_light at ss_cold read 1.523 V, 1.623 V at half the step and

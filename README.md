@@ -88,8 +88,8 @@ schematic. The RF benches run at a 40 ps step and the surge bench at 80 ps;
 eff settles for 13 us. Only the clamp and surge benches are shown converged:
 `make convergence` moved efficiency_915 by 0.14 point at ss_cold at half
 the step, and output_light and stage_step at ss_cold read 79 to 100 mV and
-29 to 62 mV higher at half the step or with a longer settle (benches
-README, section 5, and `signoff/pending`). "Worst" is the worst corner and
+29 to 62 mV higher at half the step or with a longer settle (Nunrect
+benches, section 5, and `signoff/pending`). "Worst" is the worst corner and
 condition of the row, and the margin is the worst figure's distance from the
 limit. The verdict was SIGNOFF OPEN: every row is met except model_enable
 and model_agreement, whose model is not built yet.
@@ -141,8 +141,8 @@ reference, monitor, limiter and multiplier at the corner crossings of
 `benches/crossings.toml`, `make eff-mismatch` runs efficiency_915 at tt with
 10 mismatch samples, and `make convergence` (with `make convergence-charge`
 for the drawn core's bench) reruns the RF benches at half their step and
-with a longer settle, all outside continuous integration; the benches
-README records the last such run.
+with a longer settle, all outside continuous integration; Nunrect
+benches records the last such run.
 
 ## 5. Ports
 
@@ -179,6 +179,6 @@ patch, rsync) and then calls `make test`. The locked limits are copied into `sig
 
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `benches/README.rst`: what each bench does, what it costs, and the record of the from-empty run.
+- `benches/README.rst`: what each bench does, what it costs, and the records of the from-empty, mismatch and convergence runs.
 - `doc/crossings.rst`: the multiplier and housekeeping benches at the corner crossings.
 - `doc/attempts/stage_step.rst` and `doc/attempts/output_light.rst`: the attempts made on those rows.
