@@ -226,7 +226,12 @@ an ideal 1.9 V source: at 14 us the efficiency read 15.63% at tt and
 step (80 ps), so the starved top stages cost about 0.6 point at tt and
 2.3 points at ss_cold. At ss_cold the efficiency then still rose slowly
 at 14 us, so the lower feeds on VSTORE may hold a slow mode of their own
-(not probed).
+(not probed). A second doubler stacked on VAUX for the top feeds and
+their mirror (0.2 pF pump, w=2 l=0.5 low-Vt diodes, DA2's bootstrapped
+gate copied, scratch runs at 80 ps) held its output at only 1.43 V at tt
+and 1.46 V at ss_cold after 14 us, no higher than VAUX, and the efficiency
+fell to 14.69% and 13.40%: as in note 1.1, a small stage passes too little
+at this amplitude to lift a node.
 
 Fix in the benches: eff and the drawn core's charge bench settle for 13 us,
 from which the held efficiency moved 0.08 point or less to 16 us at every
