@@ -15,7 +15,7 @@ CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
 .PHONY: harvest test unit signoff pending layout picture from-empty crossings \
-        convergence convergence-charge eff-mismatch clean
+        convergence eff-mismatch clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest: layout
@@ -53,35 +53,26 @@ from-empty: layout
 	done
 
 # RF benches at half their step and with every settle 3 us longer, outside
-# CI, each at its row's main condition; clamp and surge have no settle, so
-# they run at half their step only. CONV_CONFIG and CONV_JOBS may be set.
-HALF_POINTS  := eff,freq=915e6 bootstrap,vhold=1.1 bootstrap,vhold=0.3 \
-                light clamp wake stages,pin_dbm=-14 surge
-LONG_POINTS  := eff,freq=915e6 bootstrap,vhold=1.1 bootstrap,vhold=0.3 \
-                light wake stages,pin_dbm=-14
-CONV_CONFIG  ?= $(CONFIG)
-CONV_JOBS    ?= 3
+# CI, each at its row's main condition, the drawn core's charge bench in its
+# own configuration; clamp and surge have no settle, so they run at half
+# their step only. A line is TIMING CORNER CONFIG BENCH[,AT].
+HALF_POINTS := $(CONFIG):eff,freq=915e6 $(CONFIG):bootstrap,vhold=1.1 \
+               $(CONFIG):bootstrap,vhold=0.3 $(CONFIG):light $(CONFIG):clamp \
+               $(CONFIG):wake $(CONFIG):stages,pin_dbm=-14 $(CONFIG):surge \
+               signoff/nunrect_rectifier.toml:charge
+LONG_POINTS := $(filter-out %:clamp %:surge,$(HALF_POINTS))
+CONV_JOBS   ?= 3
 
 convergence: layout
 	{ for corner in $(CORNERS); do \
 	      for point in $(HALF_POINTS); do echo "half $$corner $$point"; done; \
 	      for point in $(LONG_POINTS); do echo "long $$corner $$point"; done; \
-	  done; } | \
-	xargs -P $(CONV_JOBS) -n 3 sh -c '\
-	    bench=$${2%%,*}; at=$${2#$$bench}; out=build/convergence/$$0/$$1/$$2; \
+	  done; } | tr ':' ' ' | \
+	xargs -P $(CONV_JOBS) -n 4 sh -c '\
+	    bench=$${3%%,*}; at=$${3#$$bench}; out=build/convergence/$$0/$$1/$$3; \
 	    mkdir -p $$out; \
-	    $(SIGNOFF) sim -j 1 $(CONV_CONFIG) $$bench $${at:+--at $${at#,}} --corner $$1 \
+	    $(SIGNOFF) sim -j 1 $$2 $$bench $${at:+--at $${at#,}} --corner $$1 \
 	        -D timing=$$0 --out $$out > $$out.log 2>&1'
-
-# the drawn multiplier's charge bench at half its step and with a longer
-# settle, outside CI
-convergence-charge: layout
-	mkdir -p build/convergence
-	for timing in half long; do for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim -j 1 signoff/nunrect_rectifier.toml charge --corner $$corner \
-	        -D timing=$$timing --out build/convergence/$$timing/$$corner/charge \
-	        > build/convergence/$$timing-$$corner-charge.log 2>&1 & \
-	done; done; wait
 
 # efficiency's spread from replica-to-diode matching, outside CI
 eff-mismatch: layout

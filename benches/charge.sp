@@ -8,7 +8,7 @@
 
 .param pdbm    = {pin_dbm}
 .param trf     = 0
-* from 13 to 16 us of settle the held efficiency moved 0.08 point or less
+* from 13 to 16 us of settle the charge current moved 0.5% or less
 .param tsettle = 13u
 .param periods = 200
 .include common/rf.inc

@@ -255,12 +255,14 @@ The findings and their cover are as follows.
        continuous integration, so the RF benches run at 40 ps, and the
        surge bench at 80 ps, where its peak is within 1.0 mV of the 40 ps
        figure at every corner.
-     - ``make convergence`` and ``make convergence-charge`` at every
+     - ``make convergence`` (then two targets, with ``make
+       convergence-charge``) at every
        corner; held runs of the eff point to 16 us at 40 ps and to 13 us
        at 20 ps at every corner
      - Not met (pending item step). ``make convergence`` and ``make
        convergence-charge`` were run at every corner on 2026-12-22 (Nunrect
-       benches, section 5): clamp and surge are converged; at half the step
+       benches, section 5): storage_clamp, device_voltage and surge_clamp are
+       converged (thick_device_voltage moved 15 mV at ss_cold); at half the step
        efficiency_915 moved 0.03, 0.14 and 0.11 point (tt, ss_cold,
        ff_hot), and with 3 us more settle 0.02, 0.08 and 0.01 point.
        output_light at ss_cold read 1.523 V, 1.623 V at half the step and

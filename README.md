@@ -85,7 +85,7 @@ The figures below come from one whole `.ci/run` on a clean clone on
 2026-12-22 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
 schematic. The RF benches run at a 40 ps step and the surge bench at 80 ps;
-eff settles for 13 us. Only the clamp and surge benches are shown converged:
+eff settles for 13 us. Only storage_clamp, device_voltage and surge_clamp are shown converged:
 `make convergence` moved efficiency_915 by 0.14 point at ss_cold at half
 the step, and output_light and stage_step at ss_cold read 79 to 100 mV and
 29 to 62 mV higher at half the step or with a longer settle (Nunrect
@@ -139,9 +139,9 @@ corner. It takes about 100 us of carrier a corner and is kept out of
 continuous integration. `make crossings` runs the shortest bench of the
 reference, monitor, limiter and multiplier at the corner crossings of
 `benches/crossings.toml`, `make eff-mismatch` runs efficiency_915 at tt with
-10 mismatch samples, and `make convergence` (with `make convergence-charge`
-for the drawn core's bench) reruns the RF benches at half their step and
-with a longer settle, all outside continuous integration; Nunrect
+10 mismatch samples, and `make convergence` reruns the RF benches, the drawn
+core's charge bench among them, at half their step and with a longer
+settle, all outside continuous integration; Nunrect
 benches records the last such run.
 
 ## 5. Ports
