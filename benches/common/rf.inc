@@ -9,7 +9,12 @@
 * step_scale and settle_extra come from the timing include of the
 * configuration. KLU solves the same equations about 8% faster than the
 * default sparse solver and gave the same held current to seven digits.
+* The nonlinear solve is held to a relative tolerance of 1e-4: the slow bias
+* nodes integrate nA differences of uA diode currents, and at the default
+* 1e-3 the held efficiency at ss_cold read 13.73%, against 13.57% at 1e-4
+* and 13.59% at 1e-5, for about 7% more time (Nunrect benches, section 5).
 .option klu
+.option reltol=1e-4
 .param pavail = {1e-3*pwr(10, pdbm/10)}
 .param vsrc   = {2*sqrt(2*50*pavail)}
 .param tstep  = {40p*step_scale}
