@@ -240,6 +240,69 @@ headroom of their own; until then the RF benches are neither settled nor
 stepped as finely as a converged figure needs within the time of
 continuous integration (pending items step and ci_time).
 
+Further attempts, none adopted. Each was a scratch run of the same held
+point to 16 us at 40 ps with the solver tolerance of note 1.21 (1e-4),
+the extracted netlist's device lines edited; on the unchanged circuit
+these runs read 15.00% at tt and 13.58% at ss_cold after 13 us, and
+13.46% at ss_cold after 16 us, still falling.
+
+- The diagnostic supply, probed every microsecond (default tolerance):
+  with nothing but VAUX still moving, the efficiency at tt peaked at
+  15.81% at 6 us and fell to 15.40% at 16 us while VAUX, no longer
+  loaded by the top feeds, crept from 1.55 to 1.69 V. DA1's gate sits on
+  VAUX, so a higher VAUX makes the auxiliary doubler conduct more in
+  reverse. At ss_cold VAUX crept from 1.22 V at 1 us to 1.45 V at 16 us,
+  and PBS fell with it from 0.81 to 0.66 V through the lower detector
+  pair, while the efficiency rose from 15.10% at 6 us to 16.29%.
+- A second full-size doubler stacked on VAUX (0.8 pF pump, w=4 l=0.5
+  low-Vt diodes, gates as DA1 and DA2) for the top feeds, their mirror,
+  both detector pairs and CST: its output stood at 1.98 V 3 us after RF
+  start at ss_cold but fell all run, to 1.54 V at 16 us (1.51 V at tt),
+  so in steady state it gives no more headroom than VAUX. The efficiency
+  was 6.5% at 4 us at ss_cold (the lower stages start later behind the
+  extra pump) and 15.62% at 16 us; 15.34% at tt; at ff_hot 14.16% at 4 us
+  falling to 13.89%.
+- The same with shorter mirror diodes (w=0.42 l=3.4, about half the gate
+  area on each mirror line): 15.71% at ss_cold at 12 us, then falling to
+  15.25% at 16 us; at ff_hot the stacked output rose to 2.10 V and the
+  efficiency fell from 13.83% at 3 us to 12.76%. With low-Vt tail boosts
+  as well, ss_cold peaked at 15.48% at 9 us and fell to 14.04%.
+- Top feeds at l=8 (a quarter of their current): VAUX stood at 1.8 V,
+  but the top gates charged so slowly that the efficiency read 11.8% (tt)
+  and 7.8% (ss_cold) at 16 us, still rising.
+- Top feeds at l=4 (half their current): flat at tt from 10 to 16 us
+  (15.20% to 15.195%), but still rising at ss_cold (14.99% at 16 us) and
+  only 11.91% at ff_hot, where VAUX stood at 1.70 V. With a low-Vt w=4
+  boost on the top mirror's tail as well, ss_cold peaked at 14.70% at
+  14 us and fell to 14.53%.
+
+So the one auxiliary doubler settles at about VSTORE plus 0.25 V at
+ss_cold under any load of the top feeds that charges their gates in a few
+microseconds, a second doubler stacked on it settles no higher, and where
+VAUX does stand higher the auxiliary doubler's own reverse conduction
+costs efficiency. Stage 6 needs a compensation that does not draw from a
+node above VSTORE (for example a top stage of PMOS diodes biased from
+below); that is a change of the stage and its layout, not drawn yet.
+
+1.21 Solver tolerance coarser than the slow bias
+------------------------------------------------
+The held benches integrate bias nodes that move on nA differences between
+feed and replica currents of a chain that carries several uA. At ngspice's
+default relative tolerance (1e-3) the nonlinear solve at each time point
+leaves errors that the slow nodes accumulate. The eff point at ss_cold
+(915 MHz, -10 dBm, 1.2 V held, extracted, 40 ps, 13 us, scratch runs of
+the bench's deck) read 13.73% at 1e-3, 13.57% at 1e-4 and 13.59% at 1e-5,
+in 347, 373 and 1205 s of CPU time. At 1e-4 it read 15.00% at tt and
+13.66% at ff_hot (15.11% and 13.68% at 1e-3). A tighter truncation
+tolerance (trtol 1 in place of 7) changed nothing at 40 ps, where the
+step stays at its maximum, and read 14.25% at 80 ps. The light bench at
+ss_cold moved most: at 1e-4 its holds read +248 nA at 1.4 V and -26 nA at
+1.5 V at 40 ps (a crossing near 1.49 V) and +70 nA at 1.5 V and -131 nA at
+1.6 V at 20 ps (near 1.535 V), against 1.523 V from the whole run at
+1e-3. Fix: every RF deck solves at a relative tolerance of 1e-4
+(``common/rf.inc``), and the convergence record is taken at that
+tolerance (Nunrect benches, section 5).
+
 2. Reference
 ============
 

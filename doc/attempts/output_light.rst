@@ -69,3 +69,23 @@ because each feed waited for the stage above it.
 The last attempt is the present circuit. The light bench now also holds
 1.5 V, because the current falls faster above 1.5 V than below it, so a
 straight line from 1.4 to 1.6 V reads low.
+
+2. At the solver's tighter tolerance
+====================================
+
+Every RF deck now solves at a relative tolerance of 1e-4 (failure note
+1.21). The whole ``.ci/run`` on a clean clone on 2026-12-23 (``signoff run
+signoff/nunrect.toml``, extracted multiplier, 40 ps) then read 1.490 V at
+ss_cold: +248 nA at 1.4 V and -26 nA at 1.5 V held. tt read 1.605 V and
+ff_hot 1.568 V. A scratch run of the same deck at 20 ps read +70 nA at
+1.5 V and -131 nA at 1.6 V (a crossing near 1.535 V), so the figure is not
+converged in step. The row is unmet and stays pending with its figure.
+
+The cause is the top stage: at ss_cold, with the feeds of stages 5 and 6
+on VAUX, VAUX stands only about 0.1 to 0.25 V above VSTORE, and stage 6
+runs with a fraction of its Vb. The attempts on that node since the
+present circuit (a second full-size doubler stacked on VAUX, shorter
+mirror diodes, top feeds at a half and a quarter of their current, low-Vt
+tail boosts) are listed with their figures in failure note 1.20; none
+gave a compensation that holds at ss_cold without drifting, and none was
+adopted.

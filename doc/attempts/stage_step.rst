@@ -72,3 +72,17 @@ detector (failure notes 1.18 and 1.19), the whole ``.ci/run`` on a clean
 clone (``signoff run signoff/nunrect.toml``, extracted multiplier, 40 ps)
 gave a smallest stage step of 0.055 V at ss_cold and -14 dBm, 0.133 V at
 ff_hot and 0.159 V at tt, so the row is met, with 5 mV of margin at ss_cold.
+
+3. At the solver's tighter tolerance
+====================================
+
+Every RF deck now solves at a relative tolerance of 1e-4 (failure note
+1.21). The whole ``.ci/run`` on a clean clone on 2026-12-23 (``signoff run
+signoff/nunrect.toml``, extracted multiplier, 40 ps) then read a smallest
+step of 0.039 V at ss_cold and -14 dBm, from stage 6 with 1.8 V held, the
+hold that follows the 9 us settle: stage 6's Vb read 0.128 V, with VAUX at
+1.912 V, 0.11 V above VSTORE. The other stages took 0.33 to 0.37 V there,
+and at the later holds (1.5, 1.2 and 1.0 V) stage 6 took 0.107 to 0.151 V.
+tt read 0.158 V and ff_hot 0.131 V. The row is unmet and stays pending
+with its figure. The attempts on the top stage's feed node since the
+present circuit are listed with their figures in failure note 1.20.
