@@ -4,8 +4,9 @@
 * The deck sets pdbm (available power in dBm), freq, trf (the carrier's
 * start) and tsettle (the settle before its first window). The step is
 * 40 ps so that a whole run fits the time of continuous integration; with
-* the held efficiency settled for 13 us, 20 ps reads 0.03 (tt), 0.14
-* (ss_cold) and 0.11 (ff_hot) point lower (Nunrect benches, section 5).
+* the held efficiency settled for 13 us, 20 ps reads 0.04 point lower at
+* tt, 0.03 higher at ss_cold and 0.11 lower at ff_hot (Nunrect benches,
+* section 5).
 * step_scale and settle_extra come from the timing include of the
 * configuration. KLU solves the same equations about 8% faster than the
 * default sparse solver and gave the same held current to seven digits.
