@@ -64,9 +64,10 @@ Every figure below comes from one call for each bench and corner:
 made by ``make crossings CROSSING_JOBS=1``. The benches are those of the
 sign-off configuration, and the rows are copies of its rows without mismatch
 samples. The eff and bootstrap figures were made while eff settled for 9 us
-and before the RF decks solved with KLU; they were not rerun after eff's
-settle became 13 us, and the convergence record in Nunrect benches (section 5) shows
-how far such held figures move with a longer settle.
+and before the RF decks solved with KLU at a relative tolerance of 1e-4;
+they were not rerun after eff's settle became 13 us or after the tolerance
+was tightened, and the convergence record in Nunrect benches (section 5)
+shows how far such held figures move with either.
 
 3. Results
 ==========

@@ -183,20 +183,23 @@ The findings and their cover are as follows.
        and ff_hot by about 0.1 point (13.9% at 20 ps, held scratch runs).
      - stages bench (row stage_step), eff at every corner on the extracted
        core, doc/attempts/stage_step.rst
-     - From the whole .ci/run on a clean clone on 2026-12-22 (signoff run
-       signoff/nunrect.toml, extracted multiplier, 40 ps, eff settled for
-       13 us): efficiency_915 15.11% at tt, 13.73% at ss_cold and 13.68% at
-       ff_hot; efficiency_band at least 11.43% (ff_hot, 860 MHz);
-       output_light at least 1.523 V (ss_cold); stage_step at least
-       0.055 V (ss_cold, -14 dBm), met. Two later repairs brought these:
-       the bias start-up (failure note 1.18) and the wider VSTORE side of
-       the lower feeds' detector, with the light bench holding 1.5 V as
-       well (failure note 1.19, attempts record of output_light). The 14%
-       aim is met at tt and missed at ss_cold and ff_hot by about 0.3
+     - Not met. From the whole .ci/run on a clean clone on 2026-12-23
+       (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps, eff
+       settled for 13 us, solver at a relative tolerance of 1e-4):
+       efficiency_915 15.00% at tt, 13.57% at ss_cold and 13.66% at
+       ff_hot; efficiency_band at least 11.39% (ff_hot, 860 MHz);
+       output_light 1.490 V and stage_step 0.039 V at ss_cold and -14 dBm,
+       both missed and listed (stage 6, with 1.8 V held). At the former
+       tolerance of 1e-3 the previous whole run read 15.11%, 13.73% and
+       13.68%, output_light 1.523 V and stage_step 0.055 V, all met; the
+       bias start-up (failure note 1.18) and the wider VSTORE side of the
+       lower feeds' detector (failure note 1.19) had brought those. The 14%
+       aim is met at tt and missed at ss_cold and ff_hot by about 0.4
        point. The top feeds run out of headroom under VAUX (failure note
        1.20); a diagnostic run with them on an ideal supply read 0.6 point
-       more at tt and 2.3 points more at ss_cold, so that is where the
-       next gain lies.
+       more at tt and 2.3 points more at ss_cold. The attempts since on
+       that node (a second stacked doubler, shorter mirrors, smaller top
+       feeds, boosts) are in failure note 1.20; none was adopted.
    * - R13
      - The monitor's comparator is a single-stage symmetrical OTA, not the
        specification's two-stage comparator.
@@ -251,28 +254,27 @@ The findings and their cover are as follows.
      - The step is set once in common/rf.inc and scaled by the
        configuration's timing include, and ``make convergence`` reruns each
        RF bench at its main condition at half the step and with every
-       settle 3 us longer. A whole run at 20 ps does not fit the time of
-       continuous integration, so the RF benches run at 40 ps, and the
-       surge bench at 80 ps, where its peak is within 1.0 mV of the 40 ps
-       figure at every corner.
-     - ``make convergence`` (then two targets, with ``make
-       convergence-charge``) at every
-       corner; held runs of the eff point to 16 us at 40 ps and to 13 us
-       at 20 ps at every corner
-     - Not met (pending item step). ``make convergence`` and ``make
-       convergence-charge`` were run at every corner on 2026-12-22 (Nunrect
-       benches, section 5): storage_clamp, device_voltage and surge_clamp are
-       converged (thick_device_voltage moved 15 mV at ss_cold); at half the step
-       efficiency_915 moved 0.03, 0.14 and 0.11 point (tt, ss_cold,
-       ff_hot), and with 3 us more settle 0.02, 0.08 and 0.01 point.
-       output_light at ss_cold read 1.523 V, 1.623 V at half the step and
-       1.602 V with the longer settle, and stage_step at ss_cold 0.055,
-       0.117 and 0.084 V. Held runs to 16 us showed why (failure note
-       1.20): the top feeds settle slowly, so the held figures depend on
-       the step and the settle; the earlier 9 us settle overstated
-       efficiency_915 at ss_cold by 0.56 point, and eff now settles for
-       13 us. A converged step and settle for every held bench does not
-       fit the 200 CPU minutes of a whole run with the present circuit.
+       settle 3 us longer. Every RF deck solves at a relative tolerance of
+       1e-4, because at ngspice's default of 1e-3 the held figures were
+       not converged in the tolerance (failure note 1.21). A whole run at
+       20 ps does not fit the time of continuous integration, so the RF
+       benches run at 40 ps, and the surge bench at 80 ps.
+     - ``make convergence`` at every corner; scratch runs of the eff point
+       at relative tolerances of 1e-3, 1e-4 and 1e-5; held runs of the eff
+       point to 16 us at every corner
+     - Not met (pending item step). ``make convergence`` at every corner
+       on 2026-12-23, at 1e-4 (Nunrect benches, section 5):
+       storage_clamp, device_voltage and surge_clamp are converged, and
+       eff and charge at tt; efficiency_915 moved 0.11 point at ff_hot at
+       half the step and 0.12 point at ss_cold with the longer settle.
+       output_light at ss_cold read 1.490 V, 1.535 V at half the step and
+       1.601 V with the longer settle, and stage_step 0.039, 0.044 and
+       0.081 V, so both rows now miss at ss_cold in the whole run and are
+       listed. At ss_cold the efficiency read 13.73% at 1e-3, 13.57% at
+       1e-4 and 13.59% at 1e-5. The top feeds settle slowly (failure
+       note 1.20), so the held figures depend on the settle; a converged
+       step and settle for every held bench does not fit the 200 CPU
+       minutes of a whole run with the present circuit.
    * - R17
      - At 0 dBm VAUX reaches 2.6 V, and the start-up pull-up from VAUX and
        the detector devices with a gate on VAUX and their body on VSS held

@@ -66,12 +66,13 @@ The drawn core's own row holds the multiplier alone behind the match, with
 VSTORE at 1.2 V, -10 dBm available and 915 MHz (`benches/charge.sp`). Its
 limit of 10 uA is the specification's 12% at 1.2 V and 100 uW. The figures
 below come from `signoff run signoff/nunrect_rectifier.toml` in the whole
-`.ci/run` of section 3, on the extracted netlist at a 40 ps step. The match
+`.ci/run` of section 3, on the extracted netlist at a 40 ps step and a
+solver tolerance of 1e-4. The match
 (50 nH, 9 by 9 um MIM) was retuned once on the extracted typical core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| charge_current | at least 10 uA | 12.92 uA | 12.01 uA | 11.73 uA |
+| charge_current | at least 10 uA | 12.71 uA | 11.49 uA | 11.69 uA |
 
 `make layout` builds the cell into `build/layout` in about 5 s, and
 `make test` builds it before it runs `signoff run` on every configuration in
@@ -82,39 +83,40 @@ leakage.
 ## 3. Results
 
 The figures below come from one whole `.ci/run` on a clean clone on
-2026-12-22 (`signoff run signoff/nunrect.toml`), with the multiplier
+2026-12-23 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic. The RF benches run at a 40 ps step and the surge bench at 80 ps;
-eff settles for 13 us. Only storage_clamp, device_voltage and surge_clamp are shown converged:
-`make convergence` moved efficiency_915 by 0.14 point at ss_cold at half
-the step, and output_light and stage_step at ss_cold read 79 to 100 mV and
-29 to 62 mV higher at half the step or with a longer settle (Nunrect
-benches, section 5, and `signoff/pending`). "Worst" is the worst corner and
-condition of the row, and the margin is the worst figure's distance from the
-limit. The verdict was SIGNOFF OPEN: every row is met except model_enable
-and model_agreement, whose model is not built yet.
+schematic. The RF benches run at a 40 ps step and the surge bench at 80 ps,
+every RF deck at a relative solver tolerance of 1e-4 (failure note 1.21);
+eff settles for 13 us. `make convergence` shows which of them are converged
+(Nunrect benches, section 5, and `signoff/pending`). "Worst" is the worst
+corner and condition of the row, and the margin is the worst figure's
+distance from the limit. The verdict was SIGNOFF OPEN: every row is met
+except output_light and stage_step, both at ss_cold and -14 dBm, where the
+top stage has no feed headroom under VAUX (failure note 1.20), and
+model_enable and model_agreement, whose model is not built yet; all four
+are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Margin | Where, and the other corners |
 |---|---|---|---|---|
-| efficiency_915 | at least 12% | 13.68% | 1.68 points | ff_hot; 15.11% tt, 13.73% ss_cold |
-| efficiency_band | at least 7% | 11.43% | 4.43 points | ff_hot, 860 MHz; 11.80% ss_cold at 960 MHz, 13.90% tt at 860 MHz |
-| efficiency_stretch | at least 20% (stretch) | 15.11% | missed by 4.89 points | tt |
-| output_light | at least 1.5 V | 1.523 V | 23 mV | ss_cold; 1.605 V tt, 1.569 V ff_hot |
-| multiplier_startup | at least 10 nA | 128.7 nA | 118.7 nA | ss_cold, 0.7 V held |
-| storage_clamp | at most 1.95 V | 1.804 V | 146 mV | ss_cold |
-| surge_clamp | at most 1.95 V | 1.846 V | 104 mV | ss_cold, empty 1 nF at 0 dBm |
-| enable_rise | at most 5 us | 2.42 us | 2.58 us | ss_cold; 1.81 us tt, 1.39 us ff_hot |
-| main_function | at least 1.14 V | 1.766 V | 0.626 V | ff_hot |
+| efficiency_915 | at least 12% | 13.57% | 1.57 points | ss_cold; 15.00% tt, 13.66% ff_hot |
+| efficiency_band | at least 7% | 11.39% | 4.39 points | ff_hot, 860 MHz; 11.58% ss_cold at 960 MHz, 13.66% tt at 860 MHz |
+| efficiency_stretch | at least 20% (stretch) | 15.00% | missed by 5.00 points | tt |
+| output_light | at least 1.5 V | 1.490 V | missed by 10 mV (pending) | ss_cold; 1.605 V tt, 1.568 V ff_hot |
+| multiplier_startup | at least 10 nA | 108.8 nA | 98.8 nA | ss_cold, 0.7 V held |
+| storage_clamp | at most 1.95 V | 1.805 V | 145 mV | ss_cold |
+| surge_clamp | at most 1.95 V | 1.847 V | 103 mV | ss_cold, empty 1 nF at 0 dBm |
+| enable_rise | at most 5 us | 2.42 us | 2.58 us | ss_cold; 1.81 us tt, 1.40 us ff_hot |
+| main_function | at least 1.14 V | 1.765 V | 0.625 V | ff_hot |
 | enable_quiet | at most 0.1 V | 0.015 V | 0.085 V | tt, 1 us ramp |
 | wake_range0 / sleep_range0 | 1.14 to 1.26 V / 0.95 to 1.05 V | 1.202 to 1.233 V / 0.988 to 1.014 V | 27 mV / 36 mV | 30 samples at each corner |
 | wake_range1 / sleep_range1 | 1.425 to 1.575 V / 1.1875 to 1.3125 V | 1.502 to 1.540 V / 1.235 to 1.267 V | 35 mV / 46 mV | 30 samples at each corner |
 | iq | at most 500 nA | 211.3 nA | 288.7 nA | tt, 1.2 V |
 | limiter_stability | at least 45 degrees | 55.5 degrees | 10.5 degrees | ss_cold, 1 nF, 200 uA |
 | reference_startup | at most 50 us | 11.65 us | 38.35 us | ss_cold, 1 us ramp |
-| stage_step (project) | at least 0.05 V | 0.055 V | 5 mV | ss_cold, -14 dBm |
+| stage_step (project) | at least 0.05 V | 0.039 V | missed by 11 mV (pending) | ss_cold, -14 dBm, stage 6 with 1.8 V held; 0.158 V tt, 0.131 V ff_hot |
 | rfoff_draw (project) | at most 100 nA | 72.2 nA | 27.8 nA | ff_hot, 1.95 V |
-| device_voltage (project) | at most 1.95 V | 1.806 V | 144 mV | ff_hot, every 1.8 V device |
-| thick_device_voltage (project) | at most 5.5 V | 2.535 V | 2.97 V | ff_hot |
+| device_voltage (project) | at most 1.95 V | 1.805 V | 145 mV | ff_hot, every 1.8 V device |
+| thick_device_voltage (project) | at most 5.5 V | 2.537 V | 2.96 V | ff_hot |
 | reference_current (project) | at least 15 nA | 16.76 nA | 1.76 nA | ss_cold; 16.74 nA lowest of 10 samples at tt |
 | reference_draw (project) | at most 45 nA | 41.2 nA | 3.8 nA | tt |
 | clamp_mismatch (project) | at most 1.95 V | 1.930 V | 20 mV | tt, 30 samples |
@@ -123,7 +125,8 @@ and model_agreement, whose model is not built yet.
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
 multiplier_startup at least 11.8 nA there, both at ss_rc_low, with the
-eff bench's former 9 us settle; they were not rerun with 13 us.
+eff bench's former 9 us settle and the solver's default tolerance; they
+were not rerun with 13 us or at 1e-4.
 
 ## 4. Use
 
