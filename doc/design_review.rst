@@ -238,15 +238,16 @@ The findings and their cover are as follows.
        wake bench presets the storage in 8 us instead of 15, and bootstrap
        settles for 4 us below 1 V, where the feed bias cannot run.
      - benches/README.rst (CPU of each bench from the whole run)
-     - Not met. A whole .ci/run on a clean clone on 2026-12-22 (RF
-       benches at 40 ps, surge at 80 ps, eff and charge settled for 13 us,
-       KLU, extracted multiplier) used 200.8 CPU minutes in 36.0 minutes on
-       8 cores; by run folder eff takes 75, bootstrap 41, light 35, surge
-       32, stages 18 and wake 18 minutes over the three corners (wall time
-       with contention). KLU saved about 8%, and the longer settle of eff
-       cost more than that. A settle of 6 us and the clamp bench at 80 ps
-       were tried earlier and are not converged (pending items ci_time and
-       step).
+     - Not met. A whole .ci/run on a clean clone on 2026-12-23, alone on
+       the machine (RF benches at 40 ps and a solver tolerance of 1e-4,
+       surge at 80 ps and the default tolerance, eff and charge settled for
+       13 us, KLU, extracted multiplier), used 203.5 CPU minutes in 30.8
+       minutes on 8 cores; by run folder eff takes 58, surge 32, bootstrap
+       22, light 20, stages 20 and wake 20 minutes over the three corners.
+       The tighter tolerance costs about 7% on a held bench; on the surge
+       bench it cost three times as much and is not needed there. A settle
+       of 6 us and the clamp bench at 80 ps were tried earlier and are not
+       converged (pending items ci_time and step).
    * - R16
      - The eff point at 40 ps read 13.16% at ss_cold against 12.59% at
        20 ps, so the step of every RF bench was not converged.

@@ -85,8 +85,9 @@ leakage.
 The figures below come from one whole `.ci/run` on a clean clone on
 2026-12-23 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic. The RF benches run at a 40 ps step and the surge bench at 80 ps,
-every RF deck at a relative solver tolerance of 1e-4 (failure note 1.21);
+schematic. The RF benches run at a 40 ps step and a relative solver
+tolerance of 1e-4 (failure note 1.21), and the surge bench at 80 ps and
+the default tolerance;
 eff settles for 13 us. `make convergence` shows which of them are converged
 (Nunrect benches, section 5, and `signoff/pending`). "Worst" is the worst
 corner and condition of the row, and the margin is the worst figure's
@@ -104,7 +105,7 @@ are listed in `signoff/pending`.
 | output_light | at least 1.5 V | 1.490 V | missed by 10 mV (pending) | ss_cold; 1.605 V tt, 1.568 V ff_hot |
 | multiplier_startup | at least 10 nA | 108.8 nA | 98.8 nA | ss_cold, 0.7 V held |
 | storage_clamp | at most 1.95 V | 1.805 V | 145 mV | ss_cold |
-| surge_clamp | at most 1.95 V | 1.847 V | 103 mV | ss_cold, empty 1 nF at 0 dBm |
+| surge_clamp | at most 1.95 V | 1.846 V | 104 mV | ss_cold, empty 1 nF at 0 dBm |
 | enable_rise | at most 5 us | 2.42 us | 2.58 us | ss_cold; 1.81 us tt, 1.40 us ff_hot |
 | main_function | at least 1.14 V | 1.765 V | 0.625 V | ff_hot |
 | enable_quiet | at most 0.1 V | 0.015 V | 0.085 V | tt, 1 us ramp |
