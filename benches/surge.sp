@@ -19,8 +19,9 @@
 * The peak is a large-signal figure and needs no tighter solve than the
 * default relative tolerance: at 1e-3 it read 1.8308, 1.8459 and 1.8146 V,
 * at the 1e-4 of rf.inc 1.8311, 1.8468 and 1.8149 V (whole runs, extracted,
-* 80 ps), and the run at 1e-4 took about 28 CPU minutes a corner against
-* about 10. The later option overrides the include's.
+* 80 ps), and a run at 1e-4 took about 28 minutes against about 11 at
+* 1e-3 (run-folder wall times of those whole runs). The later option
+* overrides the include's.
 .option reltol=1e-3
 
 XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect

@@ -255,8 +255,8 @@ The findings and their cover are as follows.
      - The step is set once in common/rf.inc and scaled by the
        configuration's timing include, and ``make convergence`` reruns each
        RF bench at its main condition at half the step and with every
-       settle 3 us longer. Every RF deck solves at a relative tolerance of
-       1e-4, because at ngspice's default of 1e-3 the held figures were
+       settle 3 us longer. Every RF deck but surge solves at a relative
+       tolerance of 1e-4, because at ngspice's default of 1e-3 the held figures were
        not converged in the tolerance (failure note 1.21). A whole run at
        20 ps does not fit the time of continuous integration, so the RF
        benches run at 40 ps, and the surge bench at 80 ps.

@@ -300,7 +300,8 @@ ss_cold moved most: at 1e-4 its holds read +248 nA at 1.4 V and -26 nA at
 1.5 V at 40 ps (a crossing near 1.49 V) and +70 nA at 1.5 V and -131 nA at
 1.6 V at 20 ps (near 1.535 V), against 1.523 V from the whole run at
 1e-3. Fix: every RF deck solves at a relative tolerance of 1e-4
-(``common/rf.inc``), and the convergence record is taken at that
+(``common/rf.inc``) except the surge bench, whose peak moved 0.9 mV or
+less at 1e-4 for three times the run time, and the convergence record is taken at that
 tolerance (Nunrect benches, section 5).
 
 2. Reference
