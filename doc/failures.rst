@@ -284,6 +284,42 @@ costs efficiency. Stage 6 needs a compensation that does not draw from a
 node above VSTORE (for example a top stage of PMOS diodes biased from
 below); that is a change of the stage and its layout, not drawn yet.
 
+Attempts on the top stage itself, none adopted. Each was a scratch run of
+the same held point (40 ps, 1e-4), the extracted netlist's device lines of
+the stage edited or replaced by schematic devices, read every microsecond
+to 16 us unless named.
+
+- A top stage of PMOS diodes (pfet_01v8, w=28 in four fingers, l=0.15, the
+  n-well on VSTORE). D2's gate sat on a replica hung from VSTORE, D1's gate
+  followed P6 through CB with its level from the replica through RB, and
+  the replica's current was sunk to VSS through a detector pair of its
+  own. At 4 nA the efficiency read 5.6 to 9.5% at the three corners after
+  16 us, with the gates still falling and H5 above VSTORE. At 16 nA with a
+  low-Vt start boost it read 13.90% at tt, flat from 9 us, and 13.46% at
+  ss_cold at 10 us, still rising. At RF start the rise of P6's level lifts
+  both gates above VSTORE through CB, and the sink pulls them back by only
+  tens of mV a microsecond.
+- Self-compensated top stages, with D1's gate on the stage's own output as
+  in the auxiliary doubler and no replica or feed: stage 6 on VSTORE with
+  stage 5 on H5 (0.5% at tt after 8 us) or on VSTORE (1.2%). H3 to H5 sat
+  at VSTORE and the top stages stayed off, because a bias taken from the
+  stage's own step is zero while the step is zero.
+- Every D2 coupling capacitor at 10 by 10 um (0.2 pF) and at 7 by 7 um
+  (0.1 pF), against 14 by 14 um. The efficiency settled sooner (at 10 um
+  it moved 0.01 point from 13 to 16 us at ss_cold) but lower: 14.61% and
+  13.86% at tt, 13.21% and 12.85% at ss_cold at 16 us, against 15.00% and
+  13.46% on the circuit.
+- Top feeds at l=4 with the coupling capacitors of stages 5 and 6 at 7 um,
+  and at l=3 with them at 10 um. At ss_cold the efficiency peaked at
+  15.16% and 15.12% at 10 to 11 us and then fell, to 14.44% and 13.85% at
+  16 us, as H5 rose; ff_hot read 10.91% and 12.15% (13.66% on the circuit).
+- At light load (ss_cold, -14 dBm, 1.5 V held from RF start, no core
+  load) the net charge current was still rising at 16 us on the circuit
+  (+432 nA) and on the last two variants (+397 and +429 nA), while H3 and
+  H4 swung by about 0.2 V over some 10 us. The bias has a slow mode at
+  light load of its own, so output_light is not converged in its settle
+  on any of these circuits.
+
 1.21 Solver tolerance coarser than the slow bias
 ------------------------------------------------
 The held benches integrate bias nodes that move on nA differences between

@@ -89,3 +89,18 @@ mirror diodes, top feeds at a half and a quarter of their current, low-Vt
 tail boosts) are listed with their figures in failure note 1.20; none
 gave a compensation that holds at ss_cold without drifting, and none was
 adopted.
+
+3. Changes of the top stage
+===========================
+
+Four more circuits were tried on the top stage in scratch runs of the
+extracted core (failure note 1.20, last list): PMOS diodes biased from
+below, self-compensated top stages, smaller D2 coupling capacitors, and
+weaker top feeds with smaller coupling capacitors in stages 5 and 6. None
+kept efficiency_915 at ff_hot and ss_cold while settling faster. Held at
+1.5 V from RF start at ss_cold and -14 dBm with no core load, the net
+charge current was still rising after 16 us on the circuit (+432 nA) and
+on the last two variants (+397 and +429 nA), while H3 and H4 swung by
+about 0.2 V over some 10 us. The row therefore stays pending with the
+figure of the whole run, and the light bench's figure is not converged in
+its settle.

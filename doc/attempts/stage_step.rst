@@ -86,3 +86,16 @@ and at the later holds (1.5, 1.2 and 1.0 V) stage 6 took 0.107 to 0.151 V.
 tt read 0.158 V and ff_hot 0.131 V. The row is unmet and stays pending
 with its figure. The attempts on the top stage's feed node since the
 present circuit are listed with their figures in failure note 1.20.
+
+4. Changes of the top stage
+===========================
+
+The four circuits of failure note 1.20's last list (PMOS diodes biased
+from below, self-compensated top stages, smaller D2 coupling capacitors,
+weaker top feeds) were scratch runs of the eff point and of light load at
+ss_cold. The PMOS stage settled at 13.90% at tt against 15.00%, and the
+self-compensated stages never started. Held at 1.8 V from RF start at
+ss_cold and -14 dBm, G6 stood 0.18 V above H5 after 12 us both on the
+circuit and with the weaker top feeds, and VAUX 0.10 and 0.13 V above
+VSTORE.
+No circuit was adopted, and the row stays pending with its figure.
