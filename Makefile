@@ -15,7 +15,7 @@ CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
 .PHONY: harvest test unit signoff pending layout picture from-empty crossings \
-        convergence eff-mismatch clean
+        convergence eff-mismatch curves plots clean
 
 # whole harvester at typical: efficiency across the band and enable time
 harvest: layout
@@ -88,6 +88,41 @@ crossings: layout
 	            --out build/crossings/$$bench/$$corner || exit 1; \
 	    done; \
 	done
+
+# transistor sweeps behind the datasheet's curves, outside CI, then the plots:
+# efficiency against frequency at every corner (more points at typical) and
+# against available power at typical (VSTORE held at 1.2 V, range 1), the
+# charge of an empty 100 pF at -10 dBm, and the model's bench at typical.
+# At ss_cold and ff_hot the plot takes 860, 915 and 960 MHz from the whole
+# signoff run in SIGNOFF_DIR. A line is NAME CORNER FREQ DBM; the longest
+# runs go first.
+CURVE_FREQS_TT := 840e6 860e6 880e6 915e6 940e6 960e6 980e6
+CURVE_FREQS    := 840e6 980e6
+SIGNOFF_DIR    ?= build/signoff/nunrect
+CURVE_POWERS   := -16 -13 -7 -4
+CURVE_JOBS     ?= 4
+CURVE_POINTS    = echo "empty tt 915e6 -10"; echo "model tt 915e6 -10"; \
+	for freq in $(CURVE_FREQS_TT); do echo "freq tt $$freq -10"; done; \
+	for corner in ss_cold ff_hot; do \
+	    for freq in $(CURVE_FREQS); do echo "freq $$corner $$freq -10"; done; \
+	done; \
+	for dbm in $(CURVE_POWERS); do echo "power tt 915e6 $$dbm"; done
+
+curves: layout
+	{ $(CURVE_POINTS); } | \
+	xargs -P $(CURVE_JOBS) -n 4 sh -c '\
+	    out=build/curves/$$0/$$1_$$2_$$3; mkdir -p build/curves/$$0; \
+	    case $$0 in \
+	    empty) $(SIGNOFF) sim -j 1 $(OFFLINE) charge_empty --corner $$1 --out $$out ;; \
+	    model) $(SIGNOFF) sim -j 1 $(CONFIG) model --corner $$1 --out $$out ;; \
+	    *) $(SIGNOFF) sim -j 1 $(CONFIG) eff --corner $$1 --at freq=$$2 \
+	           --at pin_dbm=$$3 --at range=1 --at vhold=1.2 --out $$out ;; \
+	    esac > $$out.log 2>&1 || echo "curve point $$0 $$1 $$2 $$3 failed, see $$out.log"'
+	$(MAKE) plots
+
+# the datasheet's plots in doc/, from the run folders of make curves
+plots:
+	tclsh scripts/plot_curves.tcl build/curves doc $(SIGNOFF_DIR)
 
 clean:
 	rm -rf build
