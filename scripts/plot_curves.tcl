@@ -161,7 +161,7 @@ foreach {corner colour} $colours {
             [run_figure $folder run.log efficiency_pct]
     }
     if {$signoff_dir ne {}} {
-        set pattern ${corner}_freq_*_pin_dbm_-10.0_range_1.0_vhold_1.2
+        set pattern ${corner}_freq_*_pin_dbm_-10{,.0}_range_1{,.0}_vhold_1.2
         foreach folder [glob -nocomplain -types d -directory [file join $signoff_dir spec eff] -- $pattern] {
             regexp "^${corner}_freq_(\[0-9.\]+)_" [file tail $folder] -> f
             set mhz [expr {double($f) / 1e6}]
