@@ -99,7 +99,7 @@ crossings: layout
 CURVE_FREQS_TT := 840e6 860e6 880e6 915e6 940e6 960e6 980e6
 CURVE_FREQS    := 840e6 980e6
 SIGNOFF_DIR    ?= build/signoff/nunrect
-CURVE_POWERS   := -16 -13 -7 -4
+CURVE_POWERS   := -16 -4
 CURVE_JOBS     ?= 4
 CURVE_POINTS    = echo "empty tt 915e6 -10"; echo "model tt 915e6 -10"; \
 	for freq in $(CURVE_FREQS_TT); do echo "freq tt $$freq -10"; done; \

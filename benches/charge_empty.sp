@@ -23,7 +23,7 @@ CCORE  VCORE   0       1p
 .ic v(VSTORE) = 0
 
 * the print step sets the trace's grid; the solver's step stays tstep
-.tran 20n 30u 0 {tstep}
+.tran 20n 22u 0 {tstep}
 
 .control
 save v(vstore) v(en)

@@ -50,7 +50,7 @@ proc run_figure {folder pattern name} {
 # ----------------------------------------------------------------------------
 # A plot is a dict: title, xlabel, ylabel, xmin xmax xstep, ymin ymax ystep,
 # series (list of {label colour dashed points marks}), band ({} or
-# {x0 x1 text}). It is written as ImageMagick's vector graphics (MVG) and
+# {x0 x1 text}) and, optionally, legend ("top left"). It is written as ImageMagick's vector graphics (MVG) and
 # drawn to PNG by convert.
 set W 640
 set H 420
@@ -120,8 +120,13 @@ proc draw_plot {plot path} {
             lappend out "stroke-dasharray 6 4"
         }
         lappend out "polyline [join $coords { }]"
-        set ly [expr {$H - $B - 14 - 18 * [llength $series] + 18 * $row}]
-        set lx [expr {$W - $R - 230}]
+        if {[info exists legend] && $legend eq "top left"} {
+            set ly [expr {$T + 20 + 18 * $row}]
+            set lx [expr {$L + 12}]
+        } else {
+            set ly [expr {$H - $B - 14 - 18 * [llength $series] + 18 * $row}]
+            set lx [expr {$W - $R - 230}]
+        }
         lappend out "line $lx,[expr {$ly - 4}] [expr {$lx + 24}],[expr {$ly - 4}]" "pop graphic-context"
         if {$marks} {
             lappend out "push graphic-context" "stroke none" "fill '$colour'"
@@ -194,7 +199,7 @@ draw_plot [dict create \
 # Efficiency against available power, typical
 # ----------------------------------------------------------------------------
 set points {}
-foreach dbm {-16 -13 -10 -7 -4} {
+foreach dbm {-16 -10 -4} {
     if {$dbm == -10} {
         set folder [file join $curves freq tt_915e6_-10]
     } else {
@@ -205,7 +210,7 @@ foreach dbm {-16 -13 -10 -7 -4} {
 draw_plot [dict create \
     title  "Efficiency against available power, 915 MHz, 1.2 V held, tt (extracted)" \
     xlabel "Available power (dBm)" ylabel "Efficiency (%)" \
-    xmin -16 xmax -4 xstep 2 ymin 0 ymax 30 ystep 5 \
+    xmin -16 xmax -4 xstep 2 ymin -5 ymax 30 ystep 5 \
     series [list [list tt #1f4e9c 0 $points 1]] band {}] \
     [file join $doc eff_power.png]
 
@@ -246,10 +251,10 @@ foreach line [split [read_file [lindex $traces 0]] \n] {
 draw_plot [dict create \
     title  "Charge of an empty 100 pF, -10 dBm, 915 MHz, range 0, tt" \
     xlabel "Time after RF start (us)" ylabel "VSTORE and EN (V)" \
-    xmin 0 xmax 30 xstep 5 ymin 0 ymax 2 ystep 0.25 \
+    xmin 0 xmax 22 xstep 2 ymin 0 ymax 2 ystep 0.25 \
     series [list \
         [list "VSTORE, transistors (extracted)" #1f4e9c 0 $transistor_v 0] \
         [list "EN, transistors" #7fa7e0 0 $transistor_en 0] \
         [list "VSTORE, model" #c0392b 1 $model_v 0] \
-        [list "EN, model" #e8a090 1 $model_en 0]] band {}] \
+        [list "EN, model" #e8a090 1 $model_en 0]] band {} legend "top left"] \
     [file join $doc charge_empty.png]
