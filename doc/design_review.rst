@@ -98,17 +98,32 @@ The findings and their cover are as follows.
    * - R7
      - A two-point model fit at 0.8 and 1.6 V misses the judged point.
      - Medium
-     - To be built with the model: fit at 1.0 and 1.4 V, uncompensated
-       region apart.
-     - model_agreement
-     - Not built.
+     - The compensated line is fitted through holds at 1.1 and 1.3 V,
+       either side of the judged 1.2 V and closer to it than the 1.0 and
+       1.4 V first built, which gave 16.0% at ss_cold (failure note 7.2);
+       the uncompensated region is fitted apart, from a hold at 0.3 V
+       (failure note 7.1).
+     - model_agreement at every corner
+     - 3.7%, 9.4% and 2.1% at tt, ss_cold and ff_hot (``signoff sim
+       signoff/nunrect.toml model --corner CORNER``, extracted, 40 ps).
    * - R8
      - A model-moving fault against model_agreement is refitted away.
      - Medium
-     - To be built with the model: the compensation-tap slip is planted
-       against model_enable.
-     - planted fault against model_enable
-     - Not built.
+     - The slip planted is the match's shunt MIM typed 19 by 19 um in
+       place of 9 by 9 um (``tests/faults/match_shunt.patch``), against
+       model_enable_tt, a project row that reads model.enable_us at tt
+       alone with model_enable's 30 us, so the fault reruns one corner. The
+       compensation-tap slip of the plan lies in the drawn core, whose
+       whole-circuit benches run its extraction, so it would be a layout
+       patch; a schematic slip moves the model through the same benches.
+       Two further slips were started as candidates (the shunt at 12 by
+       12 um, and the lower feeds' gates on PBR in the layout script) and
+       stopped before they gave a figure, because the first was caught.
+     - planted fault against model_enable_tt
+     - With the slip, EN never rises in the model (200 us, the run's
+       length) and the transistors give -0.23 uA at 1.2 V; without it
+       13.16 us (``signoff sim signoff/nunrect.toml model --corner tt`` on
+       a patched copy and on the project, extracted).
    * - R9
      - The quiescent bench in range 0 sits on the wake trip point.
      - Medium

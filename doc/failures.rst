@@ -578,3 +578,46 @@ at the multiplier's top level, so the schematic and the extraction give
 them the same name; LVS still matches and the clamp bench reads them at
 every corner.
 
+
+7. Model
+========
+
+7.1 Uncompensated current rising with the storage voltage
+---------------------------------------------------------
+The first fit drew the uncompensated line through two low holds, 0.3 and
+0.6 V. In a scratch run of the model bench's held deck at tt with both
+holds, the held current read 8.91 uA at 0.3 V and 9.29 uA at 0.6 V: it
+rose with the storage voltage, because the feed bias begins to run between
+about 0.6 and 1.0 V and lifts the gates, so a line through the two holds
+has no positive output resistance, which the fit refuses. The uncompensated
+line now takes the compensated line's output resistance and is set by the
+0.3 V hold alone, and the 0.6 V hold is gone from the deck.
+
+7.2 Fit points too far from the judged point at the slow corner
+---------------------------------------------------------------
+With the compensated line through holds at 1.0 and 1.4 V, the model's
+charge current at 1.2 V read 9.58 uA against 11.41 uA on the transistors
+at ss_cold, where the held current bends over that span (``signoff sim
+signoff/nunrect.toml model --corner ss_cold``, extracted): 11.05 uA at 1.0
+V, 11.41 uA at 1.2 V and 8.11 uA at 1.4 V, so the line through the outer
+holds passed 1.8 uA below the judged point (16.0% against the 15% of
+model_agreement). The same runs read 4.7% at tt and 5.6% at ff_hot. The
+fit holds are now 1.1 and 1.3 V, either side of the judged point and
+closer to it: reruns of the same command at each corner then read 3.7%,
+9.4% and 2.1% at tt, ss_cold and ff_hot, with the model's enable time at
+13.16, 15.62 and 11.98 us.
+
+7.3 Model optimistic from an empty storage
+------------------------------------------
+From an empty 100 pF at -10 dBm and tt, the transistors (``make curves``,
+``benches/charge_empty.sp``, extracted, 40 ps) take VSTORE to 0.5 V in
+13.8 us and to the range-0 wake point in 20.6 us, with EN just under its
+0.6 V count at the run's end of 22 us; the model fitted at tt reaches EN
+at 13.16 us. The difference lies below 0.5 V: the transistors charge the
+storage at 0.02 to 0.05 V/us between 0.1 and 0.4 V (2 to 5 uA), while the model's
+uncompensated line, set by the 0.3 V hold after 1 us of carrier, gives
+about 9 uA. From empty the multiplier's own hold and pump nodes charge
+with the storage, which the held point does not see. Not fixed: the
+model's enable time stays within model_enable's 30 us, and the datasheet
+gives both curves. A fit of the low region from a start from empty would
+need a transistor run of about 20 us more a corner.
