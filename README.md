@@ -26,7 +26,7 @@ level `nunrect` (ports RF VSTORE VCORE EN RANGE VREF VSS) is
 
 | Cell | File | Contents |
 |---|---|---|
-| nunrect_match | `circuits/nunrect_match.spice` | 50 nH coil with the loss of Q 15 at 915 MHz, 0.2 pF MIM shunt |
+| nunrect_match | `circuits/nunrect_match.spice` | 50 nH coil with the loss of Q 15 at 915 MHz, 9 by 9 um MIM shunt (0.17 pF) |
 | nunrect_rectifier | `circuits/nunrect_rectifier.spice` | six doubler stages, one replica per D1 gate, auxiliary doubler for VAUX, RF-gated feed bias, deep n-well islands |
 | nunrect_reference | `circuits/nunrect_reference.spice` | weak-inversion beta multiplier (K=8, 3.6 Mohm res_high_po, pfet_01v8_lvt unit) with start-up |
 | nunrect_monitor | `circuits/nunrect_monitor.spice` | 10 Mohm string with range taps, transmission-gate tap selection, two-stage comparator, buffer |
@@ -82,10 +82,14 @@ leakage.
 
 ## 3. Results
 
-The figures below come from one whole `.ci/run` on a clean clone on
+The figures below come from two whole `.ci/run` runs on clean clones on
 2026-12-23 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic. The RF benches run at a 40 ps step and a relative solver
+schematic: the model rows from the run of commit d3dea45, the others from
+the run of commit d98f58b before the model was added, on the same circuits
+and benches. Where both runs read a row (efficiency_915, efficiency_band,
+surge_clamp at tt and the figures printed by the held benches at tt), they
+read the same figures. The RF benches run at a 40 ps step and a relative solver
 tolerance of 1e-4 (failure note 1.21), and the surge bench at 80 ps and
 the default tolerance;
 eff settles for 13 us. `make convergence` shows which of them are converged
@@ -93,9 +97,11 @@ eff settles for 13 us. `make convergence` shows which of them are converged
 corner and condition of the row, and the margin is the worst figure's
 distance from the limit. The verdict was SIGNOFF OPEN: every row is met
 except output_light and stage_step, both at ss_cold and -14 dBm, where the
-top stage has no feed headroom under VAUX (failure note 1.20), and
-model_enable and model_agreement, whose model is not built yet; all four
-are listed in `signoff/pending`.
+top stage has no feed headroom under VAUX (failure note 1.20); both are
+listed in `signoff/pending`. The model rows come from the model bench of
+the same run, which fits the real-number model at each corner from its own
+transistor runs on the extracted multiplier (section 4 and the datasheet,
+section 7).
 
 | Row | Limit | Worst | Margin | Where, and the other corners |
 |---|---|---|---|---|
@@ -121,7 +127,9 @@ are listed in `signoff/pending`.
 | reference_current (project) | at least 15 nA | 16.76 nA | 1.76 nA | ss_cold; 16.74 nA lowest of 10 samples at tt |
 | reference_draw (project) | at most 45 nA | 41.2 nA | 3.8 nA | tt |
 | clamp_mismatch (project) | at most 1.95 V | 1.930 V | 20 mV | tt, 30 samples |
-| model_enable, model_agreement | at most 30 us, at most 15% | not built | | pending |
+| model_enable | at most 30 us | 15.62 us | 14.38 us | ss_cold (model); 13.16 us tt, 11.98 us ff_hot |
+| model_agreement | at most 15% | 9.39% | 5.61 points | ss_cold, model 10.20 uA against 11.26 uA on the transistors at 1.2 V; 3.74% tt, 2.07% ff_hot |
+| model_enable_tt (project) | at most 30 us | 13.16 us | 16.84 us | tt (model) |
 
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
@@ -137,6 +145,18 @@ Two commands cover normal work.
 |---|---|
 | `make` | builds the drawn core, runs the whole harvester at typical with the extracted multiplier and prints its efficiency at 860, 915 and 960 MHz and its enable time |
 | `make test` | the test command of continuous integration: the Tcl unit tests, the pending list, the layout build and `signoff run` on each configuration in `signoff/` |
+
+The real-number model is `model/nunrect.sv` (Icarus Verilog). `signoff sim
+signoff/nunrect.toml model --corner tt` fits its parameters at one corner
+from its own transistor runs, runs it and prints its enable time and its
+charge current against the transistors; the parameter file is left in the
+run folder as `model.params`. The datasheet (section 7) gives its ports,
+units and use in a logger bench.
+
+`make curves` runs the transistor sweeps behind the datasheet's curves
+(efficiency against frequency and power, the charge of an empty 100 pF,
+the model at typical) and `make plots` draws them into `doc/`; both are
+kept out of continuous integration.
 
 `make from-empty` runs the start from an empty storage at -14 dBm at each
 corner. It takes about 100 us of carrier a corner and is kept out of
@@ -173,14 +193,17 @@ The project needs the following tools on PATH.
 | tclsh with tcllib | the bench post step `scripts/crossing.tcl` and the unit tests (tcltest) |
 | make, patch, rsync | the Makefile, planted faults and the copy of the locked limits |
 | magic 8.3 | the layout build (`make layout`) |
+| Icarus Verilog (`iverilog -g2012`, `vvp`) | the real-number model in the model bench (`scripts/model_bench.tcl`) |
 | KLayout's Python module | the layout picture (`make picture`, through `$PYTHON_EXE`) |
+| ImageMagick's `convert` | the datasheet's plots (`make plots`), outside continuous integration |
 
 `.ci/run` installs the Debian packages that are missing (tcl, tcllib, make,
-patch, rsync) and then calls `make test`. The locked limits are copied into `signoff/` (`nunrect.limits.toml` and
+patch, rsync, iverilog) and then calls `make test`. The locked limits are copied into `signoff/` (`nunrect.limits.toml` and
 `nunrect_rectifier.limits.toml`) and are never edited here.
 
 ## 7. Further documents
 
+- `doc/datasheet.rst`: the datasheet (ports, electrical characteristics, curves, operation, drawn core, model and verification).
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `benches/README.rst`: what each bench does, what it costs, and the records of the from-empty, mismatch and convergence runs.
