@@ -294,9 +294,11 @@ and settle.
 4. Typical performance curves
 =============================
 
-The curves below come from ``make curves``, which runs the eff bench at
-the points shown and the charge of an empty 100 pF on transistors, then
-draws the pictures with ``scripts/plot_curves.tcl``. Every point is the
+The curves below come from the points of ``make curves``, which runs the
+eff bench at the points shown and the charge of an empty 100 pF on
+transistors, then draws the pictures with ``scripts/plot_curves.tcl``
+(``make plots``). The points were run as the target's own ``signoff sim``
+command lines, a few at a time, and the pictures drawn by ``make plots``. Every point is the
 whole IP with the multiplier extracted, VSTORE held at 1.2 V and range 1
 (the eff bench's 13 us settle and 200-period window, 40 ps), unless the
 plot says otherwise. The runs were made on 2026-12-23 on the present
