@@ -658,7 +658,8 @@ reasons and figures, are listed below; the full reasons are in
        the machine of that record, and the model bench about 24 CPU
        minutes a corner on a machine about three times slower, so about
        four model runs (three corners and the model-moving fault) add
-       roughly a third to a whole run. The held benches wait on the slow
+       roughly a third to a whole run. The whole run of section 3 used
+       923 CPU minutes on the slower machine. The held benches wait on the slow
        settle of the top feeds (failure note 1.20).
 
 Three planted faults are run: a start-up slip in the reference (the

@@ -121,9 +121,9 @@ The findings and their cover are as follows.
        stopped before they gave a figure, because the first was caught.
      - planted fault against model_enable_tt
      - With the slip, EN never rises in the model (200 us, the run's
-       length) and the transistors give -0.23 uA at 1.2 V; without it
-       13.16 us (``signoff sim signoff/nunrect.toml model --corner tt`` on
-       a patched copy and on the project, extracted).
+       length) and the transistors give -0.24 uA at 1.2 V; without it
+       13.16 us (the faults check of the whole ``.ci/run`` of commit
+       d3dea45, extracted).
    * - R9
      - The quiescent bench in range 0 sits on the wake trip point.
      - Medium
