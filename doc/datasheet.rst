@@ -168,7 +168,7 @@ and settle.
      - no RF, 1 us and 1 ms ramps to 90% of each wake point
      - at most 0.1 V
      - 14.9 mV (1 us, range 1)
-     - 15.0 mV (ss_cold, 1 us, range 1)
+     - 14.9 mV (1 us, range 1)
      - extracted, whole circuit
    * - wake_range0
      - 30 mismatch samples

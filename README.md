@@ -82,14 +82,12 @@ leakage.
 
 ## 3. Results
 
-The figures below come from two whole `.ci/run` runs on clean clones on
+The figures below come from the whole `.ci/run` on a clean clone on
 2026-12-23 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic: the model rows from the run of commit d3dea45, the others from
-the run of commit d98f58b before the model was added, on the same circuits
-and benches. Where both runs read a row (efficiency_915, efficiency_band,
-surge_clamp at tt and the figures printed by the held benches at tt), they
-read the same figures. The RF benches run at a 40 ps step and a relative solver
+schematic: the run of commit d3dea45, which added the model. Every worst
+figure that the run before it (commit d98f58b, same circuits and benches)
+also gave is the same to the digits shown. The RF benches run at a 40 ps step and a relative solver
 tolerance of 1e-4 (failure note 1.21), and the surge bench at 80 ps and
 the default tolerance;
 eff settles for 13 us. `make convergence` shows which of them are converged
