@@ -21,7 +21,6 @@
 .include common/rf.inc
 .include common/ports.inc
 
-.param tw = {200/freq}
 .param t1 = {tlow}
 .param t2 = {t1 + tfirst}
 .param t3 = {t2 + tstair}
