@@ -14,7 +14,7 @@ CROSSING_CORNERS  := ss_cold_high ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES  := startup thresholds loop eff bootstrap
 CROSSING_JOBS     ?= 2
 
-.PHONY: harvest test unit signoff pending layout picture from-empty crossings \
+.PHONY: harvest test unit signoff pending layout picture from-empty settle crossings \
         convergence eff-mismatch curves plots clean
 
 # whole harvester at typical: efficiency across the band and enable time
@@ -46,11 +46,42 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 
-# from-empty start at -14 dBm, 100 us of carrier a corner, outside CI
-from-empty: layout
-	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(OFFLINE) empty --corner $$corner || exit 1; \
+# starts from an empty storage at each corner, outside CI: 10 pF at -14 dBm
+# for 100 us and 100 pF at -10 dBm for 60 us. A line is CORNER DBM CSTORE TSTOP.
+EMPTY_POINTS = for corner in $(CORNERS); do \
+	    echo "$$corner -14 10e-12 100e-6"; echo "$$corner -10 100e-12 60e-6"; \
 	done
+EMPTY_JOBS  ?= 6
+
+from-empty: layout
+	{ $(EMPTY_POINTS); } | \
+	xargs -P $(EMPTY_JOBS) -n 4 sh -c '\
+	    out=build/empty/$$0_$$1dBm; mkdir -p build/empty; \
+	    $(SIGNOFF) sim -j 1 $(OFFLINE) empty --corner $$0 --at pin_dbm=$$1 \
+	        --at cstore=$$2 --at tstop=$$3 --out $$out > $$out.log 2>&1'
+
+# start and settle records outside CI: one point of every held bench at each
+# corner from RF start to 40 us at 20 ps. A line is CORNER BENCH KIND DBM
+# VHOLD and the point's other conditions.
+SETTLE      := benches/settle.toml
+SETTLE_JOBS ?= 6
+SETTLE_POINTS = for corner in ss_cold tt ff_hot; do \
+	    echo "$$corner eff settle 1 -10 1.2 --at rcore=600e3 --at range=1 --at vlow=1.2 --at tlow=0"; \
+	    echo "$$corner light settle 3 -14 1.5 --at rcore=1e12 --at range=1 --at vlow=1.5 --at tlow=0"; \
+	    echo "$$corner stages settle_core 4 -14 1.8"; \
+	    echo "$$corner bootstrap settle 2 -14 1.1 --at rcore=1e12 --at range=1 --at vlow=1.1 --at tlow=0"; \
+	    echo "$$corner charge settle_core 2 -10 1.2"; \
+	    echo "$$corner model settle 2 -10 1.1 --at rcore=600e3 --at range=1 --at vlow=0.3 --at tlow=1e-6"; \
+	done
+
+settle: layout
+	{ $(SETTLE_POINTS); } | \
+	xargs -P $(SETTLE_JOBS) -L 1 sh -c '\
+	    out=build/settle/$$0_$$1; mkdir -p build/settle; \
+	    corner=$$0 bench=$$2 kind=$$3 dbm=$$4 vhold=$$5; shift 5; \
+	    $(SIGNOFF) sim -j 1 $(SETTLE) $$bench --corner $$corner --at freq=915e6 \
+	        --at kind=$$kind --at pin_dbm=$$dbm --at vhold=$$vhold \
+	        --at trecord=40e-6 "$$@" --out $$out > $$out.log 2>&1'
 
 # RF benches at half their step and with every settle 3 us longer, outside
 # CI, each at its row's main condition, the drawn core's charge bench in its

@@ -40,11 +40,14 @@ The findings and their cover are as follows.
        stages sit in isolated p-wells with bodies on their own held nodes.
      - stages bench (row stage_step), efficiency_915 and output_light at
        every corner
-     - efficiency_915 13.2% at ss_cold, 15.8% at tt. At -10 dBm every
-       stage steps at least 0.14 V at tt and ff_hot. At -14 dBm and tt
-       stage 6 steps only 0.027 to 0.055 V, and at ss_cold stage 4, fed
-       from VSTORE, goes negative (-0.085 V) at 1.0 V held, so stage_step
-       stays pending. output_light 1.61 V (ss_cold).
+     - From the whole .ci/run of commit d3dea45 (signoff run
+       signoff/nunrect.toml, extracted multiplier, 40 ps): efficiency_915
+       13.57% at ss_cold and 15.00% at tt. stage_step 0.039 V and
+       output_light 1.490 V, both at ss_cold and -14 dBm, where stage 6
+       has no feed headroom under VAUX, so both are listed (failure notes
+       1.20 and 1.22). The first schematic gave 13.2% and 15.8%, and
+       stage 4 went negative at ss_cold before it took headroom of its
+       own.
    * - R2
      - A 20 nA one-stage limiter cannot be stable at 1 nF and fast enough at
        0 dBm; the string's own poly adds a pole at LIMTAP.
@@ -305,3 +308,54 @@ The findings and their cover are as follows.
        thick_device_voltage, at most 5.5 V, every corner)
      - device_voltage at most 1.806 V (ff_hot) and thick_device_voltage
        at most 2.535 V (ff_hot), from the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps).
+   * - R18
+     - From an empty 100 pF at -10 dBm (range 0, core load) the storage
+       creeps at about 0.8 uA while the chain runs uncompensated, because
+       the feed bias cannot run from a low VSTORE, and EN rose at 38.3 us
+       at ss_cold. model_enable passes only because the model is too fast
+       below 0.5 V.
+     - High
+     - Open. The compensation must run from a low storage voltage (for
+       example its bias and start-up on VAUX until VSTORE can carry it),
+       aiming at EN within 25 us at every corner, guarded by a row on the
+       charge into 0.3 V reached by a ramp with RF off.
+     - make from-empty (100 pF at -10 dBm to EN, each corner, outside CI);
+       the guard row is not built yet
+     - Present circuit: Nunrect benches, section 3. Listed in
+       signoff/pending (start).
+   * - R19
+     - The held figures settle over tens of microseconds, and the top feeds
+       run out of headroom under VAUX (VAUX less G6 under 20 mV at ss_cold
+       and -10 dBm).
+     - High
+     - Open. Scratch runs traced the slow part to the start-up boost node
+       ST, which decays for about 15 us at ss_cold, and the low VAUX to
+       DA2, whose gate drive is only part of the RF swing. A clamped
+       bootstrap of DA2's gate lifts VAUX by about 0.15 V and gives 2.4 to
+       2.8 uA at -14 dBm and 1.5 V, but ratchets up at ff_hot, where the
+       efficiency then falls (failure note 1.22). Not adopted.
+     - make settle (one point of every held bench at each corner, 40 us at
+       20 ps, outside CI)
+     - Present circuit: Nunrect benches, section 6. Listed in
+       signoff/pending (settle, headroom).
+   * - R20
+     - Held figures are read before they settle, and output_light's
+       straight line from 1.6 to 1.8 V runs across the limiter's knee.
+     - Medium
+     - Open. Each held bench is to settle for as long as the settle record
+       shows at every corner, and the light bench is to hold 1.7 V as
+       well, once the compensation settles fast.
+     - make convergence and make settle
+     - Listed in signoff/pending (step, and the rows output_light and
+       stage_step).
+   * - R21
+     - The landing run of commit 2192426 took 7,035 s of CI's 7,200 s on
+       a machine about three times slower than one where the thresholds
+       bench takes 6 CPU seconds a sample.
+     - High
+     - Open. The budget is 150 CPU minutes on the 6 s machine, most of it
+       in held benches waiting for the bias, so it follows a compensation
+       that settles in a few microseconds.
+     - CPU time of the whole .ci/run, recorded in Nunrect benches,
+       section 1
+     - Listed in signoff/pending (ci_time).

@@ -340,6 +340,65 @@ ss_cold moved most: at 1e-4 its holds read +248 nA at 1.4 V and -26 nA at
 less at 1e-4 for three times the run time, and the convergence record is taken at that
 tolerance (Nunrect benches, section 5).
 
+1.22 Auxiliary doubler held down by its own second diode
+--------------------------------------------------------
+Not fixed yet. Scratch runs of the match and the extracted multiplier
+alone (``signoff extract`` netlist with device lines edited, VSTORE held,
+no housekeeping load, 40 ps, 1e-4, 200-period windows ending on each
+microsecond to 16 or 20 us) show where the slow settle and the starved top
+feed come from. On the present circuit at -10 dBm and 1.2 V the
+efficiency read 15.25% at tt, 13.67% at ss_cold and 14.02% at ff_hot at
+16 us, and VAUX stood 5 to 15 mV above G6 at tt and ss_cold. At -14 dBm
+and 1.5 V the chain gave 1.54 uA at tt and 0.68 uA at ss_cold, still
+rising.
+
+- ST, the start-up boost node, decays over the whole run at ss_cold (0.33 V
+  at 1 us, 0.08 V at 16 us), because XMKL (nfet_01v8, w=1 l=0.5, gate on
+  NBR at 0.40 V) is in deep weak inversion there. The tail boosts therefore
+  fade over some 15 us and the feeds move with them. A low-Vt XMKL (w=2)
+  pulls ST to VSS within 1 us at every corner.
+- DA2's gate GA2 follows PA through CBA and takes its level from VAUX
+  through RBA, so DA2 conducts with about half the RF swing of gate drive,
+  like an uncompensated diode. An ideal VAUX at VSTORE plus 0.35 V settled
+  every tested point within 2 us and gave 15.88% at tt and 16.37% at
+  ss_cold, and 2.55 and 2.87 uA at -14 dBm and 1.5 V.
+- With RBA replaced by a diode-connected nfet_01v8_lvt (w=0.42 l=1) from
+  VAUX to GA2, GA2's trough is clamped near VAUX and its peak stands about
+  the RF swing above it. VAUX rose by about 0.15 V: 15.85% at tt and
+  16.40% at ss_cold at 16 us, 2.43 and 2.75 uA at -14 dBm and 1.5 V, and
+  the smallest stage step at ss_cold there 0.235 V. VAUX less G6 at
+  ss_cold read 0.076 V at 1.2 V, 0.052 V at 1.0 V and 0.25 V at 1.8 V
+  held (-10 dBm), and 0.031 V at 1.5 V and 0.079 V at 1.8 V (-14 dBm),
+  still under the 0.1 V aimed at. At ff_hot the clamp charges GA2 a little
+  every cycle and nothing discharges it, so GA2 climbed from 0.03 to
+  0.07 V above VAUX over 16 us (0.19 V at 20 us with a clamp of w=1
+  l=0.15), VAUX rose with it, DA1 and DA2 conducted more in reverse and
+  the efficiency fell from 13.52% at 6 us to 12.57% at 16 us and 12.01% at
+  20 us, still falling.
+- Not adopted with the clamp: a 1.0 or 1.86 Mohm res_high_po from GA2 to
+  VAUX beside it (the bootstrap was lost, 11.1 and 12.4% at ss_cold); two
+  or three diodes from GA2 down to VAUX (no change at ff_hot); a pfet_01v8
+  from VAUX to VSTORE with its gate on VSTORE as a limit (12.34% at ff_hot
+  at 20 us); DA1 and DA2 at w=2 or DA1 alone at w=2 (16.58 and 16.49% at
+  ss_cold, 13.29 and 13.45% at ff_hot, falling); the top feeds at half
+  current (11.56% at ff_hot); DA1's gate on VSTORE (VAUX fell to 1.46 V
+  and the efficiency to 14.26% at ss_cold); DA1's gate at the middle of a
+  two-diode string from VAUX to VSTORE (15.79% at ss_cold); and other
+  ratios of that string, in which the auxiliary doubler pulled PA's level
+  down, the input amplitude fell from 0.45 to 0.28 V and the efficiency
+  collapsed to 0 to 4% within 10 us at tt, ss_cold and ff_hot.
+- With the clamp, DA2 at w=2 and CBA at 5 by 5 um, a sink of a few nA from
+  GA2 to VSS (nfet_01v8 w=1 l=2 on NBR) gave GA2 a defined discharge. GA2
+  settled within 8 us at every corner, but only 0.01 to 0.05 V above VAUX,
+  and VAUX fell to about 1.41 V: 12.37% at ss_cold, 13.69% at tt and
+  13.50% at ff_hot at 20 us, and 0.22 uA at -14 dBm and 1.5 V at ss_cold.
+
+The next change to try is therefore a bootstrapped DA2 whose
+gate level is set, not ratcheted: it must follow VAUX down within a
+microsecond while keeping most of the RF swing, and VAUX must be held to a
+fixed step above VSTORE at ff_hot and at 0 dBm, where GA2's peak would
+otherwise stress DA2's gate against its body on VSTORE.
+
 2. Reference
 ============
 

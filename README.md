@@ -156,9 +156,14 @@ units and use in a logger bench.
 the model at typical) and `make plots` draws them into `doc/`; both are
 kept out of continuous integration.
 
-`make from-empty` runs the start from an empty storage at -14 dBm at each
-corner. It takes about 100 us of carrier a corner and is kept out of
-continuous integration. `make crossings` runs the shortest bench of the
+`make from-empty` runs the start from an empty storage at each corner: an
+empty 10 pF at -14 dBm for 100 us of carrier, and an empty 100 pF at
+-10 dBm for 60 us, with the times at which VSTORE passes 0.3, 0.5 and
+1.0 V and EN rises. `make settle` runs one point of every held bench at
+each corner from RF start to 40 us at 20 ps (`benches/settle.toml`) and
+prints the bench's figure and the headroom of both top feeds for every
+microsecond. Both are kept out of continuous integration, and Nunrect
+benches records them. `make crossings` runs the shortest bench of the
 reference, monitor, limiter and multiplier at the corner crossings of
 `benches/crossings.toml`, `make eff-mismatch` runs efficiency_915 at tt with
 10 mismatch samples, and `make convergence` reruns the RF benches, the drawn
