@@ -4,9 +4,9 @@
 * The deck sets kind, vhold and the RF source, and names the multiplier
 * xip.xrect. For every 200-period window that ends on a whole microsecond
 * it prints "window T FIGURE VAUX-G5 VAUX-G6", then the figure at the
-* record's end and the last window outside the settle tolerance of its kind (1 efficiency in %, 0.1 point; 2 current in uA,
-* 0.75%; 3 light-load net current in nA, 4 nA; 4 smallest stage step in V,
-* 2 mV).
+* record's end and the last window outside the settle tolerance of its
+* kind (1 efficiency in %, 0.1 point; 2 current in uA, 0.75%; 3 light-load
+* net current in nA, 4 nA; 4 smallest stage step in V, 2 mV).
 BKKIND  KKIND  0       v = {kind}
 BKHOLD  KHOLD  0       v = {vhold}
 
@@ -21,7 +21,7 @@ run
 let kind   = v(kkind)[0]
 let window = 200/v(kfreq)[0]
 let count  = floor(v(kfirst)[0]/1u + 0.5)
-let figure = vector(count)
+let figure = 0*vector(count)
 let k = 0
 while k < count
   let tend   = (k + 1)*1u
@@ -44,16 +44,16 @@ while k < count
     let hlow = hhigh
   end
 
-  if kind = 1
+  if abs(kind - 1) < 0.5
     let figure[k] = 100*inet*v(khold)[0]/v(kpav)[0]
   end
-  if kind = 2
+  if abs(kind - 2) < 0.5
     let figure[k] = 1e6*inet
   end
-  if kind = 3
+  if abs(kind - 3) < 0.5
     let figure[k] = 1e9*inet
   end
-  if kind = 4
+  if abs(kind - 4) < 0.5
     let figure[k] = step_min
   end
   let tus  = k + 1
@@ -67,13 +67,13 @@ end
 * last window outside the tolerance of the final figure
 let final = figure[count - 1]
 let tolerance = 0.1
-if kind = 2
+if abs(kind - 2) < 0.5
   let tolerance = 0.0075*abs(final)
 end
-if kind = 3
+if abs(kind - 3) < 0.5
   let tolerance = 4
 end
-if kind = 4
+if abs(kind - 4) < 0.5
   let tolerance = 0.002
 end
 let outside_us = 0
