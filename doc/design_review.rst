@@ -321,8 +321,9 @@ The findings and their cover are as follows.
        charge into 0.3 V reached by a ramp with RF off.
      - make from-empty (100 pF at -10 dBm to EN, each corner, outside CI);
        the guard row is not built yet
-     - Present circuit: Nunrect benches, section 3. Listed in
-       signoff/pending (start).
+     - Present circuit (make from-empty, extracted, 50 ps): EN at
+       35.8 us at ss_cold, 21.8 us at tt and 15.2 us at ff_hot (Nunrect
+       benches, section 3). Listed in signoff/pending (start).
    * - R19
      - The held figures settle over tens of microseconds, and the top feeds
        run out of headroom under VAUX (VAUX less G6 under 20 mV at ss_cold
@@ -336,8 +337,11 @@ The findings and their cover are as follows.
        efficiency then falls (failure note 1.22). Not adopted.
      - make settle (one point of every held bench at each corner, 40 us at
        20 ps, outside CI)
-     - Present circuit: Nunrect benches, section 6. Listed in
-       signoff/pending (settle, headroom).
+     - Present circuit at ss_cold (make settle, extracted, 20 ps): eff
+       within 0.1 point of its 40 us figure (13.47%) only from 14 us,
+       bootstrap still rising at 40 us, VAUX less G6 8 to 9 mV at
+       -10 dBm (Nunrect benches, section 6). Listed in signoff/pending
+       (settle, headroom).
    * - R20
      - Held figures are read before they settle, and output_light's
        straight line from 1.6 to 1.8 V runs across the limiter's knee.
