@@ -87,7 +87,9 @@ The figures below come from the whole `.ci/run` on a clean clone on
 extracted from its layout and every other block simulated from its
 schematic: the run of commit d3dea45, which added the model. Every worst
 figure that the run before it (commit d98f58b, same circuits and benches)
-also gave is the same to the digits shown. The RF benches run at a 40 ps step and a relative solver
+also gave is the same to the digits shown, and so is every worst figure of
+the whole run of commit 547d02e (2026-12-23), which changed no circuit or
+CI bench. The RF benches run at a 40 ps step and a relative solver
 tolerance of 1e-4 (failure note 1.21), and the surge bench at 80 ps and
 the default tolerance;
 eff settles for 13 us. `make convergence` shows which of them are converged
