@@ -19,6 +19,10 @@ save i(vhold) v(kfreq) v(kpav) v(kfirst) v(kkind) v(khold)
 run
 
 let kind   = v(kkind)[0]
+if kind < 0.5 | kind > 4.5
+  echo "error: kind must be 1 to 4"
+  quit 1
+end
 let window = 200/v(kfreq)[0]
 let count  = floor(v(kfirst)[0]/1u + 0.5)
 let figure = 0*vector(count)
