@@ -84,14 +84,16 @@ settle: layout
 	        --at trecord=40e-6 "$$@" --out $$out > $$out.log 2>&1'
 
 # RF benches at half their step and with every settle 3 us longer, outside
-# CI, each at its row's main condition, the drawn core's charge bench in its
-# own configuration; clamp and surge have no settle, so they run at half
-# their step only. A line is TIMING CORNER CONFIG BENCH[,AT].
+# CI, each at its row's main condition, the drawn core's charge and early
+# benches in their own configuration; clamp, surge and early have no settle,
+# so they run at half their step only. A line is TIMING CORNER CONFIG
+# BENCH[,AT].
 HALF_POINTS := $(CONFIG):eff,freq=915e6 $(CONFIG):bootstrap,vhold=1.1 \
                $(CONFIG):bootstrap,vhold=0.3 $(CONFIG):light $(CONFIG):clamp \
                $(CONFIG):wake $(CONFIG):stages,pin_dbm=-14 $(CONFIG):surge \
-               signoff/nunrect_rectifier.toml:charge
-LONG_POINTS := $(filter-out %:clamp %:surge,$(HALF_POINTS))
+               signoff/nunrect_rectifier.toml:charge \
+               signoff/nunrect_rectifier.toml:early
+LONG_POINTS := $(filter-out %:clamp %:surge %:early,$(HALF_POINTS))
 CONV_JOBS   ?= 3
 
 convergence: layout

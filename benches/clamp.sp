@@ -30,6 +30,7 @@ save v(vstore) v(xip.rfin) v(xip.xrect.vaux)
 + v(xip.xrect.gt1) v(xip.xrect.gt2) v(xip.xrect.gt3) v(xip.xrect.gt4) v(xip.xrect.gt5) v(xip.xrect.gt6)
 + v(xip.xrect.pa) v(xip.xrect.ga2) v(xip.xrect.nbr) v(xip.xrect.pbr) v(xip.xrect.nr) v(xip.xrect.st)
 + v(xip.xrect.tail) v(xip.xrect.tails) v(xip.xrect.pba) v(xip.xrect.pbs)
++ v(xip.xrect.kn)
 run
 meas tran vstore_max_v max v(vstore)
 
@@ -84,6 +85,11 @@ let worst = max(worst, abs(nbr))
 let worst = max(worst, abs(nr))
 let worst = max(worst, abs(st))
 
+* gated start kick: KN against NBR and the substrate
+let kn  = v(xip.xrect.kn)
+let worst = max(worst, abs(kn - nbr))
+let worst = max(worst, abs(kn))
+
 * detector tails, below the thick-oxide pairs
 let tail  = v(xip.xrect.tail)
 let tails = v(xip.xrect.tails)
@@ -94,7 +100,7 @@ let worst = max(worst, abs(tails))
 let worst = max(worst, abs(tails - nbr))
 let worst = max(worst, abs(tails - st))
 
-* feed mirrors
+* feed mirrors and the top start feeds, whose gates sit on VSTORE
 let pba = v(xip.xrect.pba)
 let pbs = v(xip.xrect.pbs)
 let worst = max(worst, abs(pba - vaux))
@@ -104,6 +110,7 @@ foreach k 1 2 3 4
   let worst = max(worst, abs(v(xip.xrect.g$k) - vst))
 end
 foreach k 5 6
+  let worst = max(worst, abs(v(xip.xrect.g$k) - vst))
   let worst = max(worst, abs(v(xip.xrect.g$k) - pba))
   let worst = max(worst, abs(v(xip.xrect.g$k) - vaux))
 end

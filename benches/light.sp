@@ -1,6 +1,6 @@
 * light.sp  Output under light load at -14 dBm
 * ----------------------------------------------------------------------------
-* The storage is held at 1.4, 1.5, 1.6 and 1.8 V in turn, with only the
+* The storage is held at 1.4, 1.5, 1.6, 1.7 and 1.8 V in turn, with only the
 * reference, monitor and limiter on it. The first hold settles the
 * compensation; each later step settles for tstair. Each hold logs its net
 * charge current over its last 200 periods as "point VHOLD INET_NA", and
@@ -8,6 +8,9 @@
 * through zero. The hold at 1.5 V sits at the row's limit: the current falls
 * faster above it than below, and a straight line from 1.4 to 1.6 V read
 * 1.42 V at ss_cold where a hold at 1.5 V still gave a positive current.
+* The hold at 1.7 V keeps the crossing the multiplier's: the limiter
+* conducts at 1.8 V, and a straight line from 1.6 to 1.8 V at tt ran from
+* +0.45 uA to -16.3 uA and read the limiter's knee.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect.spice
 
@@ -24,14 +27,15 @@
 .param t2 = {t1 + tstair + tw}
 .param t3 = {t2 + tstair + tw}
 .param t4 = {t3 + tstair + tw}
+.param t5 = {t4 + tstair + tw}
 
 XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
 VHOLD  VSTORE  0       PWL(0 1.4 {t1} 1.4 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.6
-+                        {t3} 1.6 {t3+20n} 1.8)
++                        {t3} 1.6 {t3+20n} 1.7 {t4} 1.7 {t4+20n} 1.8)
 CCORE  VCORE   0       1p
 BKSTAIR KSTAIR 0       v = {tstair}
 
-.tran {tstep} {t4 + 1n} 0 {tstep}
+.tran {tstep} {t5 + 1n} 0 {tstep}
 
 .control
 save i(vhold) v(kfreq) v(kfirst) v(kstair)
@@ -39,7 +43,7 @@ run
 let period = 1/v(kfreq)[0]
 let window = 200*period
 let tend   = v(kfirst)[0] + window
-foreach hold 1.4 1.5 1.6 1.8
+foreach hold 1.4 1.5 1.6 1.7 1.8
   let tbegin = tend - window
   meas tran inet avg i(vhold) from=$&tbegin to=$&tend
   let inet_na = 1e9*inet

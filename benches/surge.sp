@@ -1,9 +1,12 @@
 * surge.sp  Storage peak when 0 dBm charges an empty 1 nF
 * ----------------------------------------------------------------------------
 * The storage starts empty with the core disabled, so the reference and the
-* limiter come up while VSTORE rises. The multiplier starts uncompensated and
-* charges the 1 nF at about 50 mV/us at first, so the run lasts 40 us to take
-* VSTORE through the clamp. The peak must stay at or below 1.95 V. The run
+* limiter come up while VSTORE rises. The peak must stay at or below 1.95 V.
+* The run lasts 32 us: in 40 us runs of the drawn core with the start of
+* failure note 1.23, its start feeds at l=1 (signoff sim surge, 80 ps,
+* extracted), VSTORE passed
+* 1.7 V at 22.8 to 25.6 us, peaked at 25.0 to 27.9 us (ff_hot to ss_cold)
+* and stood lower at 40 us at every corner. The run
 * takes twice the RF benches' step: at 0 dBm the peak read 1.8308, 1.8459
 * and 1.8146 V at tt, ss_cold and ff_hot at 80 ps against 1.8320, 1.8461
 * and 1.8150 V at 40 ps (signoff sim, extracted).
@@ -29,13 +32,13 @@ CSTORE VSTORE  0       {cstore}
 CCORE  VCORE   0       1p
 .ic v(VSTORE) = 0
 
-.tran {2*tstep} 40u 0 {2*tstep}
+.tran {2*tstep} 32u 0 {2*tstep}
 
 .control
 save v(vstore)
 run
 meas tran vstore_max_v max v(vstore)
-meas tran vstore_end_v avg v(vstore) from=39u to=40u
+meas tran vstore_end_v avg v(vstore) from=31u to=32u
 meas tran cross_s when v(vstore)=1.7 rise=1
 .endc
 .end

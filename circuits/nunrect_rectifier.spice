@@ -102,6 +102,26 @@ XMKL  ST    NBR    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XMST  PBR    ST    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* start from a low storage voltage
+* From an empty storage the loop above cannot lift NBR in time: below about
+* 0.8 V the PMOS pair passes picoamperes into the gates on NBR, and the
+* chain charged an empty 100 pF uncompensated for the first 20 us at
+* ss_cold (failure note 1.23). CKN couples VAUX's rise at RF start onto KN,
+* and XKD passes it on to NBR only while NBR lies more than a threshold
+* below KN. The loop therefore starts at the storage voltage that RF finds,
+* and a loop that already runs is not kicked (a kick straight onto NBR cost
+* 0.44 point of held efficiency at ss_cold). With RF off VAUX falls and
+* takes KN below VSS, where XKD's junction to the substrate catches it.
+* XSF5 and XSF6 feed the top gates from VAUX, driven by VAUX less VSTORE,
+* before the mirrors run; with RF off VAUX falls below VSTORE and both stop.
+XCKN  KN    VAUX   sky130_fd_pr__cap_mim_m3_1 w=10   l=10      ; 0.2 pF against the gates on NBR
+XKD   KN    KN     NBR  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
++     ad=0.12 as=0.12 pd=1.42 ps=1.42                            ; small, as XMST
+XSF5  G5    VSTORE VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6                              ; 5.0 uA into 0.3 V at ss_cold; l=1 cost 0.1 point at tt
+XSF6  G6    VSTORE VAUX VAUX sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++     ad=0.29 as=0.29 pd=2.6 ps=2.6
+
 * RF detector pairs
 * The devices whose gate sits on VAUX are thick-oxide, because VAUX reaches
 * 2.6 V at 0 dBm. With RF off VAUX sits 0.14 to 0.3 V below VSTORE and

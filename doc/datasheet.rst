@@ -338,7 +338,8 @@ the core load on VCORE, extracted, tt) and in the model fitted at tt:
 
 .. image:: charge_empty.png
 
-On transistors VSTORE passes 0.5 V 13.8 us after RF start, 1.0 V at
+The curve was drawn on the circuit before the start fix of failure note
+1.23 and was not redrawn after it. On transistors VSTORE passes 0.5 V 13.8 us after RF start, 1.0 V at
 18.2 us and the range-0 wake point (1.219 V without mismatch) at 20.6 us;
 EN stood at 0.59 V and rising when the 22 us run ended, so it had not yet
 reached the 0.6 V that the bench counts as a rise, and the run printed no
@@ -380,11 +381,17 @@ of section 3 lie within 5% of nominal at every corner.
 5.2 Start-up
 ------------
 
-From an empty storage the multiplier runs uncompensated: the diodes'
-gates rest on their anodes until the feed bias can run from VSTORE, which
-it begins to do between about 0.6 and 1.0 V, and the replicas then lift
-each gate. Below that the multiplier still charges the storage (multiplier_startup, at least 10 nA
-at 0.3, 0.7 and 1.1 V held, -14 dBm). The reference starts by itself on
+From an empty storage the compensation starts with the carrier. VAUX
+rises at RF start, a 0.2 pF capacitor and a gating diode pass that rise
+onto the feed bias's loop while the loop is dead (a running loop is left
+alone), and two start feeds driven by VAUX less VSTORE lift the top gates
+before the mirrors run. The charge into a storage ramped to 0.3 V with RF
+off is at least 4 uA from 0.5 to 5 us after RF start at -10 dBm
+(early_charge), and an empty 100 pF reaches EN within STARTFIG
+(``make from-empty``, extracted, 50 ps, outside CI; failure note 1.23).
+The multiplier still charges the storage at -14 dBm with a low storage
+(multiplier_startup, at least 10 nA at 0.3, 0.7 and 1.1 V held). The
+reference starts by itself on
 any ramp from 1 us to DC (reference_startup), and the monitor holds EN
 low while its bias starts (enable_quiet). From a storage just below the
 range-0 wake point, EN rises within the times of enable_rise after RF

@@ -75,7 +75,7 @@ The findings and their cover are as follows.
    * - R4
      - A light-load run from an empty storage costs 15 to 60 CPU minutes.
      - Medium
-     - output_light holds VSTORE at 1.4, 1.6 and 1.8 V and reports the zero
+     - output_light holds VSTORE at 1.4, 1.5, 1.6, 1.7 and 1.8 V and reports the zero
        crossing of the net charge current. multiplier_startup holds 0.3, 0.7
        and 1.1 V. The from-empty start is ``make from-empty``, outside CI.
      - light and bootstrap benches; ``make from-empty``
@@ -315,15 +315,17 @@ The findings and their cover are as follows.
        at ss_cold. model_enable passes only because the model is too fast
        below 0.5 V.
      - High
-     - Open. The compensation must run from a low storage voltage (for
-       example its bias and start-up on VAUX until VSTORE can carry it),
-       aiming at EN within 25 us at every corner, guarded by a row on the
-       charge into 0.3 V reached by a ramp with RF off.
-     - make from-empty (100 pF at -10 dBm to EN, each corner, outside CI);
-       the guard row is not built yet
-     - Present circuit (make from-empty, extracted, 50 ps): EN at
-       35.8 us at ss_cold, 21.8 us at tt and 15.2 us at ff_hot (Nunrect
-       benches, section 3). Listed in signoff/pending (start).
+     - Fixed. The rise of VAUX at RF start kicks the feed bias's loop
+       through a 0.2 pF MIM and a gating diode that leaves a running loop
+       alone, and two start feeds driven by VAUX less VSTORE lift the top
+       gates before the mirrors run (failure note 1.23, with the attempts).
+     - early bench (project row early_charge, the charge into 0.3 V reached
+       by a ramp with RF off, at least 4 uA from 0.5 to 5 us after RF
+       start, every corner, drawn core); make from-empty (100 pF at
+       -10 dBm to EN, each corner, outside CI)
+     - Before the fix (make from-empty, extracted, 50 ps): EN at 35.8 us at
+       ss_cold, 21.8 us at tt and 15.2 us at ff_hot. After it: EARLYFIG;
+       STARTFIG (Nunrect benches, section 3).
    * - R19
      - The held figures settle over tens of microseconds, and the top feeds
        run out of headroom under VAUX (VAUX less G6 under 20 mV at ss_cold
@@ -346,12 +348,13 @@ The findings and their cover are as follows.
      - Held figures are read before they settle, and output_light's
        straight line from 1.6 to 1.8 V runs across the limiter's knee.
      - Medium
-     - Open. Each held bench is to settle for as long as the settle record
-       shows at every corner, and the light bench is to hold 1.7 V as
-       well, once the compensation settles fast.
-     - make convergence and make settle
-     - Listed in signoff/pending (step, and the rows output_light and
-       stage_step).
+     - Open in part. The light bench now holds 1.7 V as well, so its
+       crossing is read between two holds of the multiplier's own. Each
+       held bench is still to settle for as long as the settle record
+       shows at every corner, once the compensation settles fast.
+     - light bench (row output_light); make convergence and make settle
+     - LIGHTFIG Listed in signoff/pending (step, and the rows output_light
+       and stage_step).
    * - R21
      - The landing run of commit 2192426 took 7,035 s of CI's 7,200 s on
        a machine about three times slower than one where the thresholds

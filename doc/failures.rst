@@ -399,6 +399,82 @@ microsecond while keeping most of the RF swing, and VAUX must be held to a
 fixed step above VSTORE at ff_hot and at 0 dBm, where GA2's peak would
 otherwise stress DA2's gate against its body on VSTORE.
 
+After the start fix of note 1.23 one more change aimed at the settle was
+tried the same way (scratch, 40 ps, to 16 us, -10 dBm and 1.2 V held): a
+low-Vt XMKL (w=2 l=0.5), which pulls ST to VSS within 1 us. At ss_cold the
+efficiency still peaked at 14.61% at 9 us and fell to 13.73% at 16 us
+(14.46% and 13.66% without it); tt came within 0.1 point of its 16 us
+figure (15.13%) from 9 us, and ff_hot fell slowly from 14.40% at 3 us to
+14.28%. Not adopted: ST's decay is not the slow mode at ss_cold.
+
+1.23 Compensation dead for the first 20 us from an empty storage
+----------------------------------------------------------------
+From an empty 100 pF at -10 dBm (whole IP, range 0, core load, multiplier
+extracted, 50 ps) VSTORE took 20.2 us to pass 0.3 V at ss_cold and EN
+rose at 35.8 us (Nunrect benches, section 3). Cause: the feed bias is a
+beta multiplier on VSTORE. Below about 0.8 V its PMOS pair passes
+picoamperes into the gates on NBR, so NBR stayed near 0.02 V and the chain
+ran uncompensated until the storage could carry the bias. The attempts
+below were scratch runs of the match and the extracted multiplier, with
+device lines added to the extracted netlist: the storage ramped from 0 to
+0.3 V in 2 us with RF off, -10 dBm from 1 us later, and the mean current
+into the storage from 0.5 to 5 us after RF start (40 ps). On the circuit
+before the fix they read 1.91 uA at ss_cold, 4.07 uA at tt and 9.13 uA at
+ff_hot.
+
+- As a diagnostic, ideal 12 nA sources into all six D1 gates from RF start
+  gave 19.5 uA at ss_cold, and EN rose 11.6 us after RF start from an
+  empty 100 pF. Into the two top gates alone they gave 0.79 uA, and into
+  the four lower gates alone 0.42 uA (schematic, 0.1 V held). Every stage
+  must be compensated at once.
+- A small diode (nfet_01v8_lvt, w=0.42 l=0.5) from each pump node to its
+  own D1 gate, so that the RF swing lifts the gate at start: 4.05 uA at
+  ss_cold, with G1 at only 0.19 to 0.26 V, because the swing at RF start
+  is small. Not adopted: it needs a device in every stage's island and did
+  less than the next two.
+- A 0.2 pF MIM (10 by 10 um) from VAUX to NBR, which couples VAUX's rise at RF start onto
+  NBR: NBR rose to 0.39 to 0.46 V and the loop ran. 3.55 uA at ss_cold,
+  4.90 uA at tt and 9.89 uA at ff_hot.
+- That MIM with two pfet_01v8_lvt (w=1 l=1) feeding G5 and G6 from VAUX,
+  their gates on VSTORE, and a low-Vt nfet that pulled PBS down while ST
+  was high: 5.85, 7.33 and 9.73 uA, and EN from an empty 100 pF at
+  ss_cold at 21.0 us (0.3 V at 5.4 us). The PBS pull-down added 1.05 nA
+  to the RF-off draw at ff_hot and 1.95 V, and output_light at ss_cold
+  read 1.349 V (the 1.4 V hold at -88 nA): it turns the lower feeds on
+  from the storage while ST decays, which light load cannot afford (note
+  1.19). Without the pull-down the three currents were 5.85, 7.28 and
+  9.12 uA.
+- The pump-node diodes added to the last circuit: 7.26 uA at ss_cold. Not
+  adopted, for the islands.
+- The MIM and the top start feeds without the pull-down, drawn in the core:
+  EN from an empty 100 pF rose at 21.1 us (ss_cold), 16.3 us (tt) and
+  14.2 us (ff_hot) (``signoff sim benches/offline.toml empty``, 50 ps,
+  40 us), but the held efficiency at -10 dBm and 1.2 V fell to 13.13% at
+  ss_cold and 14.87% at tt (eff bench, 13 us settle, 40 ps), against 13.57%
+  and 15.00% in the whole run before, and output_light at ss_cold read
+  1.402 V against 1.490 V. The held benches start with the bias already
+  running, and the kick lifts NBR above a running loop's level as VAUX
+  rises from below VSTORE at RF start; the gated kick below, which leaves
+  a running loop alone, gave the efficiency back (NBR was not probed in
+  these runs).
+- A gated kick (the MIM onto a node KN, and a low-Vt diode from KN to NBR
+  that conducts only while NBR lies a threshold below KN), with the top
+  start feeds: 5.81 uA into 0.3 V at ss_cold, 7.24 uA at tt and 8.14 uA at
+  ff_hot; held efficiency 13.55% at ss_cold and 14.86% at tt, output_light
+  at ss_cold 1.490 V. Without the top start feeds the gated kick gave only
+  2.06 uA at ss_cold (14.99% at tt), and with the start feeds at l=4
+  4.34 uA (14.97% at tt).
+
+On the drawn core (the early bench, the eff bench at tt, 13 us settle, and
+the clamp bench at ff_hot, 40 ps) the start feeds at l=1, 2 and 4 gave
+5.81, 5.04 and 4.25 uA into 0.3 V at ss_cold, 14.86% (scratch), 14.97%
+and 15.00% at tt, and device_voltage 1.812, 1.811 and 1.810 V at ff_hot
+(1.805 V in the whole run before; the new devices' own terminal pairs
+stay under 1 V).
+
+Fix: the gated kick (XCKN, XKD) and the two top start feeds (XSF5, XSF6,
+w=1 l=2), drawn in the core (DRC and LVS clean). FIXFIGURES
+
 2. Reference
 ============
 

@@ -19,6 +19,7 @@ array set size {
     aux_coupling   {w 12   l 12}
     aux_hold       {w 12   l 12}
     kick           {w 3    l 3}
+    nbr_kick       {w 10   l 10}
     stage_res      {l 100  segment 25}
     aux_res        {l 200  segment 25}
     bias_res       {l 800  segment 25}
@@ -37,6 +38,8 @@ set bias_pfets {
     MPD    pfet_01v8_lvt  1     8    VAUX    {PBA    PBA     VAUX}
     MF5    pfet_01v8_lvt  1     2    VAUX    {G5     PBA     VAUX}
     MF6    pfet_01v8_lvt  1     2    VAUX    {G6     PBA     VAUX}
+    MSF5   pfet_01v8_lvt  1     2    VAUX    {G5     VSTORE  VAUX}
+    MSF6   pfet_01v8_lvt  1     2    VAUX    {G6     VSTORE  VAUX}
 }
 set bias_nfets {
     MN1    nfet_01v8         4     2    VSS     {NBR    NBR     VSS}
@@ -44,6 +47,7 @@ set bias_nfets {
     MN2B   nfet_01v8         4     2    VSS     {PBR    NBR     NR}
     MKL    nfet_01v8         1     0.5  VSS     {ST     NBR     VSS}
     MST    nfet_01v8_lvt     0.42  0.5  VSS     {PBR    ST      VSS}
+    MKD    nfet_01v8_lvt     0.42  0.5  VSS     {KN     KN      NBR}
     MT     nfet_01v8         2     2    VSS     {TAIL   NBR     VSS}
     MTB    nfet_01v8         2     0.5  VSS     {TAIL   ST      VSS}
     MTS    nfet_01v8         3     2    VSS     {TAILS  NBR     VSS}
@@ -778,7 +782,7 @@ set tap_y [expr {$bias_bottom - 1.5}]
 set kick_y [expr {$bias_bottom + 4.0}]
 set trunk_end [dict create VSS [list $rail $tap_y]]
 set i 1
-foreach net {NBR PBR PBS PBA NR} {
+foreach net {NBR PBR PBS PBA NR KN} {
     dict set trunk_x $net [expr {$trunk_left + $i * $trunk_pitch}]
     incr i
 }
@@ -786,6 +790,7 @@ for {set k 1} {$k <= $stages} {incr k} {
     dict set trunk_x G$k [expr {$column_left + ($k - 1) * $column + 27}]
     dict set trunk_end G$k $g1_line
 }
+dict set trunk_end KN [expr {110.0 + [lindex $size(nbr_kick) 3] / 2.0 + 4.0}]
 dict set trunk_x VSTORE [expr {$last_x + 0.5}]
 dict set trunk_end VSTORE $hold_tap
 dict set trunk_x VAUX [expr {$last_x + 32.5}]
@@ -807,6 +812,20 @@ set lift_x [expr {([lindex $kick_top 0] + [lindex $kick_top 2]) / 2.0}]
 vwire metal4 $lift_x [expr {[lindex $kick_top 3] - 0.3}] [expr {$kick_y + 3.5}]
 hwire metal4 [expr {$kick_y + 3.5}] $lift_x [expr {$last_x + 30.5}]
 stack [expr {$last_x + 30.5}] [expr {$kick_y + 3.5}] metal3 metal4
+
+# NBR's start capacitor right of the VAUX trunk, plate on VAUX; its top
+# (KN) crosses the core on metal4 to KN's trunk, which rises to meet it
+lassign $size(nbr_kick) - nw - nl
+set nbr_kick_y 110.0
+set nbr_kick_x [expr {$last_x + 32.5 + 2.0 + $nw / 2.0 + 0.93}]
+set nbr_kick [mim $nw $nl $nbr_kick_x $nbr_kick_y]
+hwire metal3 $nbr_kick_y [expr {$last_x + 32.5}] [lindex [dict get $nbr_kick plate] 0]
+set nbr_top [dict get $nbr_kick top]
+set nbr_lift_x [expr {([lindex $nbr_top 0] + [lindex $nbr_top 2]) / 2.0}]
+set nbr_line [expr {$nbr_kick_y + $nl / 2.0 + 4.0}]
+vwire metal4 $nbr_lift_x [expr {[lindex $nbr_top 3] - 0.3}] $nbr_line
+hwire metal4 $nbr_line [dict get $trunk_x KN] $nbr_lift_x
+stack [dict get $trunk_x KN] $nbr_line metal3 metal4
 
 # substrate tap
 pad psubdiff $trunk_left $tap_y 0.6
