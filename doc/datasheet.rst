@@ -113,44 +113,44 @@ and settle.
    * - efficiency_915
      - -10 dBm, 915 MHz, VSTORE held at 1.2 V
      - at least 12%
-     - 15.00%
-     - 13.57% (ss_cold)
+     - 14.97%
+     - 13.66% (ss_cold)
      - extracted
    * - efficiency_band
      - as above, 860 and 960 MHz
      - at least 7%
      - 13.66% (860 MHz)
-     - 11.39% (ff_hot, 860 MHz)
+     - 11.63% (ff_hot, 860 MHz)
      - extracted
    * - efficiency_stretch
      - as efficiency_915, typical
      - at least 20% (stretch)
-     - 15.00%
-     - 15.00%, missed by 5.00 points
+     - 14.97%
+     - 14.97%, missed by 5.03 points
      - extracted
    * - output_light
      - -14 dBm, 915 MHz, loaded by reference, monitor and limiter only
      - at least 1.5 V
-     - 1.605 V
-     - 1.490 V (ss_cold), missed, pending
+     - 1.666 V
+     - 1.487 V (ss_cold), missed, pending
      - extracted
    * - multiplier_startup
      - -14 dBm, VSTORE held at 0.3, 0.7 and 1.1 V
      - at least 10 nA
-     - 828 nA (0.3 V)
-     - 108.8 nA (ss_cold, 0.7 V)
+     - 854 nA (0.3 V)
+     - 88.5 nA (ss_cold, 0.7 V)
      - extracted
    * - storage_clamp
      - 0 dBm, core disabled, 1 nF from 1.7 V
      - at most 1.95 V
-     - 1.799 V
-     - 1.805 V (ss_cold)
+     - 1.800 V
+     - 1.804 V (ss_cold)
      - extracted
    * - enable_rise
      - -10 dBm, range 0, 10 pF from 1.19 V
      - at most 5 us
-     - 1.81 us
-     - 2.42 us (ss_cold)
+     - 1.85 us
+     - 2.36 us (ss_cold)
      - extracted, whole circuit
    * - main_function_tt
      - VCORE with the core load, -10 dBm, range 0, typical
@@ -162,7 +162,7 @@ and settle.
      - as main_function_tt, every corner
      - at least 1.14 V
      - 1.807 V
-     - 1.765 V (ff_hot)
+     - 1.787 V (ff_hot)
      - extracted, whole circuit
    * - enable_quiet
      - no RF, 1 us and 1 ms ramps to 90% of each wake point
@@ -215,20 +215,20 @@ and settle.
    * - model_enable
      - model, empty 100 pF, -10 dBm, range 0
      - at most 30 us
-     - 13.16 us
-     - 15.62 us (ss_cold)
+     - 13.12 us
+     - 17.04 us (ss_cold)
      - model
    * - model_agreement
      - model against transistors, -10 dBm, 1.2 V
      - at most 15%
-     - 3.74%
-     - 9.39% (ss_cold)
+     - 5.14%
+     - 9.44% (ss_cold)
      - model against extracted
    * - model_enable_tt (project)
      - as model_enable, typical
      - at most 30 us
-     - 13.16 us
-     - 13.16 us
+     - 13.12 us
+     - 13.12 us
      - model
    * - rfoff_draw (project)
      - RF off, 1.0 to 1.95 V
@@ -239,26 +239,26 @@ and settle.
    * - device_voltage (project)
      - every 1.8 V device, clamp condition
      - at most 1.95 V
-     - 1.799 V
-     - 1.805 V (ff_hot)
+     - 1.800 V
+     - 1.811 V (ff_hot)
      - extracted
    * - thick_device_voltage (project)
      - thick-oxide devices, clamp condition
      - at most 5.5 V
-     - 2.533 V
-     - 2.537 V (ff_hot)
+     - 2.413 V
+     - 2.413 V (tt)
      - extracted
    * - surge_clamp (project)
      - 0 dBm into an empty 1 nF
      - at most 1.95 V
-     - 1.831 V
-     - 1.846 V (ss_cold)
+     - 1.834 V
+     - 1.845 V (ss_cold)
      - extracted
    * - stage_step (project)
      - each stage's step, -10 and -14 dBm, 1.0 to 1.8 V held
      - at least 0.05 V
-     - 0.158 V
-     - 0.039 V (ss_cold, -14 dBm, stage 6, 1.8 V), missed, pending
+     - 0.132 V
+     - 0.034 V (ss_cold, -14 dBm, stage 6, 1.8 V), missed, pending
      - extracted
    * - reference_draw (project)
      - reference at 1.2 V
@@ -287,8 +287,15 @@ and settle.
    * - charge_current (drawn core)
      - multiplier alone behind the match, -10 dBm, 1.2 V held
      - at least 10 uA
-     - 12.71 uA
-     - 11.49 uA (ss_cold)
+     - 12.69 uA
+     - 11.55 uA (ss_cold)
+     - extracted
+   * - early_charge (drawn core)
+     - multiplier alone behind the match, -10 dBm, VSTORE ramped to 0.3 V
+       with RF off, mean from 0.5 to 5 us after RF start
+     - at least 4 uA
+     - 7.12 uA
+     - 5.04 uA (ss_cold)
      - extracted
 
 4. Typical performance curves
@@ -301,8 +308,11 @@ transistors, then draws the pictures with ``scripts/plot_curves.tcl``
 command lines, a few at a time, and the pictures drawn by ``make plots``. Every point is the
 whole IP with the multiplier extracted, VSTORE held at 1.2 V and range 1
 (the eff bench's 13 us settle and 200-period window, 40 ps), unless the
-plot says otherwise. The runs were made on 2026-12-23 on the present
-circuits.
+plot says otherwise. The runs were made on 2026-12-23 on the circuits
+before the start fix of failure note 1.23 and were not rerun after it; at
+915 MHz the whole run after the fix reads 14.97% at tt, 13.66% at ss_cold
+and 14.05% at ff_hot, against 15.00%, 13.57% and 13.66% in the whole run
+before it.
 
 Efficiency against frequency at -10 dBm, at the three corners, with the
 band marked:
@@ -387,7 +397,8 @@ onto the feed bias's loop while the loop is dead (a running loop is left
 alone), and two start feeds driven by VAUX less VSTORE lift the top gates
 before the mirrors run. The charge into a storage ramped to 0.3 V with RF
 off is at least 4 uA from 0.5 to 5 us after RF start at -10 dBm
-(early_charge), and an empty 100 pF reaches EN within STARTFIG
+(early_charge), and from an empty 100 pF EN rises 16.7 us after RF start
+at tt, 22.2 us at ss_cold and 14.1 us at ff_hot
 (``make from-empty``, extracted, 50 ps, outside CI; failure note 1.23).
 The multiplier still charges the storage at -14 dBm with a low storage
 (multiplier_startup, at least 10 nA at 0.3, 0.7 and 1.1 V held). The
@@ -432,11 +443,11 @@ underneath.
    * - Item
      - Value
    * - Cell size
-     - 240.9 um by 245.9 um (59,233 um2)
+     - 247.9 um by 245.8 um (60,955 um2)
    * - Pins (metal labels in the top cell)
      - RFIN, VSTORE, VSS
    * - MIM
-     - 5,403 um2, 11.1 pF with perimeter
+     - 5,503 um2, about 11.3 pF with perimeter
    * - DRC
      - zero errors (``signoff run signoff/nunrect_rectifier.toml``)
    * - LVS

@@ -324,8 +324,12 @@ The findings and their cover are as follows.
        start, every corner, drawn core); make from-empty (100 pF at
        -10 dBm to EN, each corner, outside CI)
      - Before the fix (make from-empty, extracted, 50 ps): EN at 35.8 us at
-       ss_cold, 21.8 us at tt and 15.2 us at ff_hot. After it: EARLYFIG;
-       STARTFIG (Nunrect benches, section 3).
+       ss_cold, 21.8 us at tt and 15.2 us at ff_hot. After it (whole .ci/run of commit 80d6b1b,
+       extracted, 40 ps): early_charge 5.04 uA at ss_cold, 7.12 uA at tt
+       and 8.27 uA at ff_hot; make from-empty's point (50 ps):
+       EN at 22.2 us at ss_cold, 16.7 us at tt and 14.1 us at ff_hot
+       (Nunrect benches, section 3). The fix costs margin on other rows,
+       listed in signoff/pending (margin).
    * - R19
      - The held figures settle over tens of microseconds, and the top feeds
        run out of headroom under VAUX (VAUX less G6 under 20 mV at ss_cold
@@ -336,7 +340,10 @@ The findings and their cover are as follows.
        DA2, whose gate drive is only part of the RF swing. A clamped
        bootstrap of DA2's gate lifts VAUX by about 0.15 V and gives 2.4 to
        2.8 uA at -14 dBm and 1.5 V, but ratchets up at ff_hot, where the
-       efficiency then falls (failure note 1.22). Not adopted.
+       efficiency then falls (failure note 1.22). Not adopted. A low-Vt
+       XMKL that ends the ST boost within 1 us left the slow fall at
+       ss_cold as it was (14.61% at 9 us to 13.73% at 16 us), so ST is not
+       the slow mode there. The start feeds of R18 draw from VAUX as well.
      - make settle (one point of every held bench at each corner, 40 us at
        20 ps, outside CI)
      - Present circuit at ss_cold (make settle, extracted, 20 ps): eff
@@ -353,7 +360,9 @@ The findings and their cover are as follows.
        held bench is still to settle for as long as the settle record
        shows at every corner, once the compensation settles fast.
      - light bench (row output_light); make convergence and make settle
-     - LIGHTFIG Listed in signoff/pending (step, and the rows output_light
+     - Whole .ci/run of commit 80d6b1b: output_light 1.666 V at tt (read
+       between the 1.6 and 1.7 V holds; 1.605 V with the straight line to
+       1.8 V before), 1.487 V at ss_cold and 1.570 V at ff_hot. Listed in signoff/pending (step, and the rows output_light
        and stage_step).
    * - R21
      - The landing run of commit 2192426 took 7,035 s of CI's 7,200 s on
@@ -365,4 +374,8 @@ The findings and their cover are as follows.
        that settles in a few microseconds.
      - CPU time of the whole .ci/run, recorded in Nunrect benches,
        section 1
-     - Listed in signoff/pending (ci_time).
+     - Whole .ci/run of commit 80d6b1b on a clean clone (2026-12-24):
+       247.8 CPU minutes in 47.9 minutes on 8 cores, shared with scratch
+       runs, at 8.6 s a thresholds sample, about 173 minutes scaled to 6 s
+       a sample; the surge bench now stops at 32 us. Listed in
+       signoff/pending (ci_time).

@@ -473,7 +473,18 @@ and 15.00% at tt, and device_voltage 1.812, 1.811 and 1.810 V at ff_hot
 stay under 1 V).
 
 Fix: the gated kick (XCKN, XKD) and the two top start feeds (XSF5, XSF6,
-w=1 l=2), drawn in the core (DRC and LVS clean). FIXFIGURES
+w=1 l=2), drawn in the core (DRC and LVS clean). In the whole ``.ci/run``
+of commit 80d6b1b (extracted, 40 ps) early_charge read 5.04 uA at
+ss_cold, 7.12 uA at tt and 8.27 uA at ff_hot, efficiency_915 13.66%,
+14.97% and 14.05%, and rfoff_draw 72.2 nA at ff_hot and 1.95 V; from an
+empty 100 pF EN rose at 22.2, 16.7 and 14.1 us (Nunrect benches, section
+3). The fix costs margin elsewhere (pending item margin): against the run
+before it, multiplier_startup read 88.5 nA against 108.8 nA (ss_cold,
+0.7 V held), device_voltage 1.811 V against 1.805 V, and at ss_cold and
+-14 dBm stage_step 0.034 V against 0.039 V and output_light 1.487 V
+against 1.490 V. Without the top start feeds the drawn core read
+stage_step 0.035 V and output_light 1.487 V at ss_cold (signoff sim), so
+the gated kick carries most of those two losses.
 
 2. Reference
 ============

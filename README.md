@@ -57,14 +57,18 @@ capacitors of its extracted netlist.
 
 | Item | Value |
 |---|---|
-| Cell size | 240.9 um by 245.9 um (59,233 um2) |
-| MIM | 5,403 um2, 11.1 pF with perimeter |
+| Cell size | 247.9 um by 245.8 um (60,955 um2 in the drawn core's signoff figure) |
+| MIM | 5,503 um2, about 11.3 pF with perimeter |
 | DRC | zero errors in the kit's KLayout deck and Magic's full rules |
 | LVS | match (netgen), deep n-well junctions not extracted as diodes |
 
-The drawn core's own row holds the multiplier alone behind the match, with
-VSTORE at 1.2 V, -10 dBm available and 915 MHz (`benches/charge.sp`). Its
-limit of 10 uA is the specification's 12% at 1.2 V and 100 uW. The figures
+The drawn core's own rows hold the multiplier alone behind the match at
+-10 dBm available and 915 MHz: charge_current with VSTORE at 1.2 V
+(`benches/charge.sp`), whose limit of 10 uA is the specification's 12% at
+1.2 V and 100 uW, and early_charge, the mean charge into a storage ramped
+to 0.3 V with RF off, from 0.5 to 5 us after RF start
+(`benches/early.sp`), which guards the start of the compensation from a
+low storage voltage (failure note 1.23). The figures
 below come from `signoff run signoff/nunrect_rectifier.toml` in the whole
 `.ci/run` of section 3, on the extracted netlist at a 40 ps step and a
 solver tolerance of 1e-4. The match
@@ -72,7 +76,8 @@ solver tolerance of 1e-4. The match
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| charge_current | at least 10 uA | 12.71 uA | 11.49 uA | 11.69 uA |
+| charge_current | at least 10 uA | 12.69 uA | 11.55 uA | 12.02 uA |
+| early_charge (project) | at least 4 uA | 7.12 uA | 5.04 uA | 8.27 uA |
 
 `make layout` builds the cell into `build/layout` in about 5 s, and
 `make test` builds it before it runs `signoff run` on every configuration in
@@ -83,15 +88,16 @@ leakage.
 ## 3. Results
 
 The figures below come from the whole `.ci/run` on a clean clone on
-2026-12-23 (`signoff run signoff/nunrect.toml`), with the multiplier
+2026-12-24 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic: the run of commit d3dea45, which added the model. Every worst
-figure that the run before it (commit d98f58b, same circuits and benches)
-also gave is the same to the digits shown, and so is every worst figure of
-the whole run of commit 547d02e (2026-12-23), which changed no circuit or
-CI bench. The RF benches run at a 40 ps step and a relative solver
-tolerance of 1e-4 (failure note 1.21), and the surge bench at 80 ps and
-the default tolerance;
+schematic: the run of commit 80d6b1b, which added the start of the
+compensation from a low storage voltage (failure note 1.23), the light
+bench's 1.7 V hold and the shorter surge run. The rows of the blocks that
+it did not change read the same as in the whole run of commit d3dea45 to
+the digits shown. The start fix cost the multiplier's rows some margin,
+listed in `signoff/pending` (margin). The RF benches run at a 40 ps step
+and a relative solver tolerance of 1e-4 (failure note 1.21), and the surge
+bench at 80 ps and the default tolerance;
 eff settles for 13 us. `make convergence` shows which of them are converged
 (Nunrect benches, section 5, and `signoff/pending`). "Worst" is the worst
 corner and condition of the row, and the margin is the worst figure's
@@ -105,31 +111,31 @@ section 7).
 
 | Row | Limit | Worst | Margin | Where, and the other corners |
 |---|---|---|---|---|
-| efficiency_915 | at least 12% | 13.57% | 1.57 points | ss_cold; 15.00% tt, 13.66% ff_hot |
-| efficiency_band | at least 7% | 11.39% | 4.39 points | ff_hot, 860 MHz; 11.58% ss_cold at 960 MHz, 13.66% tt at 860 MHz |
-| efficiency_stretch | at least 20% (stretch) | 15.00% | missed by 5.00 points | tt |
-| output_light | at least 1.5 V | 1.490 V | missed by 10 mV (pending) | ss_cold; 1.605 V tt, 1.568 V ff_hot |
-| multiplier_startup | at least 10 nA | 108.8 nA | 98.8 nA | ss_cold, 0.7 V held |
-| storage_clamp | at most 1.95 V | 1.805 V | 145 mV | ss_cold |
-| surge_clamp | at most 1.95 V | 1.846 V | 104 mV | ss_cold, empty 1 nF at 0 dBm |
-| enable_rise | at most 5 us | 2.42 us | 2.58 us | ss_cold; 1.81 us tt, 1.40 us ff_hot |
-| main_function | at least 1.14 V | 1.765 V | 0.625 V | ff_hot |
+| efficiency_915 | at least 12% | 13.66% | 1.66 points | ss_cold; 14.97% tt, 14.05% ff_hot |
+| efficiency_band | at least 7% | 11.63% | 4.63 points | ff_hot, 860 MHz; 11.66% ss_cold at 960 MHz, 13.66% tt at 860 MHz |
+| efficiency_stretch | at least 20% (stretch) | 14.97% | missed by 5.03 points | tt |
+| output_light | at least 1.5 V | 1.487 V | missed by 13 mV (pending) | ss_cold; 1.666 V tt, 1.570 V ff_hot |
+| multiplier_startup | at least 10 nA | 88.5 nA | 78.5 nA | ss_cold, 0.7 V held |
+| storage_clamp | at most 1.95 V | 1.804 V | 146 mV | ss_cold |
+| surge_clamp | at most 1.95 V | 1.845 V | 105 mV | ss_cold, empty 1 nF at 0 dBm |
+| enable_rise | at most 5 us | 2.36 us | 2.64 us | ss_cold; 1.85 us tt, 1.41 us ff_hot |
+| main_function | at least 1.14 V | 1.787 V | 0.647 V | ff_hot |
 | enable_quiet | at most 0.1 V | 0.015 V | 0.085 V | tt, 1 us ramp |
 | wake_range0 / sleep_range0 | 1.14 to 1.26 V / 0.95 to 1.05 V | 1.202 to 1.233 V / 0.988 to 1.014 V | 27 mV / 36 mV | 30 samples at each corner |
 | wake_range1 / sleep_range1 | 1.425 to 1.575 V / 1.1875 to 1.3125 V | 1.502 to 1.540 V / 1.235 to 1.267 V | 35 mV / 46 mV | 30 samples at each corner |
 | iq | at most 500 nA | 211.3 nA | 288.7 nA | tt, 1.2 V |
 | limiter_stability | at least 45 degrees | 55.5 degrees | 10.5 degrees | ss_cold, 1 nF, 200 uA |
 | reference_startup | at most 50 us | 11.65 us | 38.35 us | ss_cold, 1 us ramp |
-| stage_step (project) | at least 0.05 V | 0.039 V | missed by 11 mV (pending) | ss_cold, -14 dBm, stage 6 with 1.8 V held; 0.158 V tt, 0.131 V ff_hot |
+| stage_step (project) | at least 0.05 V | 0.034 V | missed by 16 mV (pending) | ss_cold, -14 dBm, stage 6 with 1.8 V held; 0.132 V tt, 0.136 V ff_hot |
 | rfoff_draw (project) | at most 100 nA | 72.2 nA | 27.8 nA | ff_hot, 1.95 V |
-| device_voltage (project) | at most 1.95 V | 1.805 V | 145 mV | ff_hot, every 1.8 V device |
-| thick_device_voltage (project) | at most 5.5 V | 2.537 V | 2.96 V | ff_hot |
+| device_voltage (project) | at most 1.95 V | 1.811 V | 139 mV | ff_hot, every 1.8 V device |
+| thick_device_voltage (project) | at most 5.5 V | 2.413 V | 3.09 V | tt |
 | reference_current (project) | at least 15 nA | 16.76 nA | 1.76 nA | ss_cold; 16.74 nA lowest of 10 samples at tt |
 | reference_draw (project) | at most 45 nA | 41.2 nA | 3.8 nA | tt |
 | clamp_mismatch (project) | at most 1.95 V | 1.930 V | 20 mV | tt, 30 samples |
-| model_enable | at most 30 us | 15.62 us | 14.38 us | ss_cold (model); 13.16 us tt, 11.98 us ff_hot |
-| model_agreement | at most 15% | 9.39% | 5.61 points | ss_cold, model 10.20 uA against 11.26 uA on the transistors at 1.2 V; 3.74% tt, 2.07% ff_hot |
-| model_enable_tt (project) | at most 30 us | 13.16 us | 16.84 us | tt (model) |
+| model_enable | at most 30 us | 17.04 us | 12.96 us | ss_cold (model); 13.12 us tt, 10.04 us ff_hot |
+| model_agreement | at most 15% | 9.44% | 5.56 points | ss_cold, model 9.60 uA against 10.60 uA on the transistors at 1.2 V; 5.14% tt, 0.10% ff_hot |
+| model_enable_tt (project) | at most 30 us | 13.12 us | 16.88 us | tt (model) |
 
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
