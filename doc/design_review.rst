@@ -374,8 +374,9 @@ The findings and their cover are as follows.
        that settles in a few microseconds.
      - CPU time of the whole .ci/run, recorded in Nunrect benches,
        section 1
-     - Whole .ci/run of commit 80d6b1b on a clean clone (2026-12-24):
-       247.8 CPU minutes in 47.9 minutes on 8 cores, shared with scratch
-       runs, at 8.6 s a thresholds sample, about 173 minutes scaled to 6 s
-       a sample; the surge bench now stops at 32 us. Listed in
-       signoff/pending (ci_time).
+     - Whole .ci/run of commit 3c7b6a5 on a clean clone with nothing else
+       running (2026-12-24): 240.7 CPU minutes in 38.0 minutes on 8 cores,
+       at 6.2 s a thresholds sample, about 233 minutes at 6 s a sample,
+       above both 150 and 200 (the surge bench now stops at 32 us; the
+       early bench, the 1.7 V light hold and the model bench add to it).
+       Listed in signoff/pending (ci_time).
