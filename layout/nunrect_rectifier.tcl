@@ -78,6 +78,7 @@ set trunk_pitch    1.2
 set trunk_left     3.0
 set bias_left      18.0
 set bias_bottom    3.0
+set nbr_kick_y     110.0
 
 # ----------------------------------------------------------------------------
 # Painting helpers
@@ -790,7 +791,7 @@ for {set k 1} {$k <= $stages} {incr k} {
     dict set trunk_x G$k [expr {$column_left + ($k - 1) * $column + 27}]
     dict set trunk_end G$k $g1_line
 }
-dict set trunk_end KN [expr {110.0 + [lindex $size(nbr_kick) 3] / 2.0 + 4.0}]
+dict set trunk_end KN [expr {$nbr_kick_y + [lindex $size(nbr_kick) 3] / 2.0 + 4.0}]
 dict set trunk_x VSTORE [expr {$last_x + 0.5}]
 dict set trunk_end VSTORE $hold_tap
 dict set trunk_x VAUX [expr {$last_x + 32.5}]
@@ -816,7 +817,6 @@ stack [expr {$last_x + 30.5}] [expr {$kick_y + 3.5}] metal3 metal4
 # NBR's start capacitor right of the VAUX trunk, plate on VAUX; its top
 # (KN) crosses the core on metal4 to KN's trunk, which rises to meet it
 lassign $size(nbr_kick) - nw - nl
-set nbr_kick_y 110.0
 set nbr_kick_x [expr {$last_x + 32.5 + 2.0 + $nw / 2.0 + 0.93}]
 set nbr_kick [mim $nw $nl $nbr_kick_x $nbr_kick_y]
 hwire metal3 $nbr_kick_y [expr {$last_x + 32.5}] [lindex [dict get $nbr_kick plate] 0]
