@@ -250,6 +250,22 @@ proc mim {w l x y} {
     return $absolute
 }
 
+# MIM capacitor of size(key) right of the VAUX trunk, its plate wired to the
+# trunk on metal3. The top lifts on metal4 to the line and runs along it to
+# the trunk at target_x, so it crosses the metal3 trunks between.
+proc vaux_mim {key y line target_x} {
+    global size trunk_x
+    lassign $size($key) - w - l
+    set vaux_x [dict get $trunk_x VAUX]
+    set cap [mim $w $l [expr {$vaux_x + 2.0 + $w / 2.0 + 0.93}] $y]
+    hwire metal3 $y $vaux_x [lindex [dict get $cap plate] 0]
+    set top [dict get $cap top]
+    set lift_x [expr {([lindex $top 0] + [lindex $top 2]) / 2.0}]
+    vwire metal4 $lift_x [expr {[lindex $top 3] - 0.3}] $line
+    hwire metal4 $line $lift_x $target_x
+    stack $target_x $line metal3 metal4
+}
+
 # res_high_po as series segments wired in metal1. The count is even, so both
 # ends are at the top. Offsets are relative to the cell's centre.
 proc resistor_cell {length segment} {
@@ -804,28 +820,11 @@ set bias_top [bias $trunk_x $trunk_end]
 label_net VSTORE metal2 [expr {$last_x + 0.5}] [expr {$hold_tap + 2}] 2
 
 # start-up coupling capacitor beside the VAUX trunk, top on ST
-lassign $size(kick) - kw - kl
-set kick_x [expr {$last_x + 32.5 + 2.0 + $kw / 2.0 + 0.93}]
-set kick [mim $kw $kl $kick_x $kick_y]
-hwire metal3 $kick_y [expr {$last_x + 32.5}] [lindex [dict get $kick plate] 0]
-set kick_top [dict get $kick top]
-set lift_x [expr {([lindex $kick_top 0] + [lindex $kick_top 2]) / 2.0}]
-vwire metal4 $lift_x [expr {[lindex $kick_top 3] - 0.3}] [expr {$kick_y + 3.5}]
-hwire metal4 [expr {$kick_y + 3.5}] $lift_x [expr {$last_x + 30.5}]
-stack [expr {$last_x + 30.5}] [expr {$kick_y + 3.5}] metal3 metal4
+vaux_mim kick $kick_y [dict get $trunk_end ST] [dict get $trunk_x ST]
 
 # NBR's start capacitor right of the VAUX trunk, plate on VAUX; its top
 # (KN) crosses the core on metal4 to KN's trunk, which rises to meet it
-lassign $size(nbr_kick) - nw - nl
-set nbr_kick_x [expr {$last_x + 32.5 + 2.0 + $nw / 2.0 + 0.93}]
-set nbr_kick [mim $nw $nl $nbr_kick_x $nbr_kick_y]
-hwire metal3 $nbr_kick_y [expr {$last_x + 32.5}] [lindex [dict get $nbr_kick plate] 0]
-set nbr_top [dict get $nbr_kick top]
-set nbr_lift_x [expr {([lindex $nbr_top 0] + [lindex $nbr_top 2]) / 2.0}]
-set nbr_line [expr {$nbr_kick_y + $nl / 2.0 + 4.0}]
-vwire metal4 $nbr_lift_x [expr {[lindex $nbr_top 3] - 0.3}] $nbr_line
-hwire metal4 $nbr_line [dict get $trunk_x KN] $nbr_lift_x
-stack [dict get $trunk_x KN] $nbr_line metal3 metal4
+vaux_mim nbr_kick $nbr_kick_y [dict get $trunk_end KN] [dict get $trunk_x KN]
 
 # substrate tap
 pad psubdiff $trunk_left $tap_y 0.6
