@@ -2,23 +2,21 @@
 * ----------------------------------------------------------------------------
 * With VSTORE held low the compensation has no bias of its own and the
 * multiplier must charge the storage uncompensated, then bring its own bias
-* up. The net charge current is averaged over 200 periods after the settle,
-* which is short below 1 V, where the feed bias has too little supply to run.
+* up. The storage comes up from 0 V in 2 us with RF off and the carrier
+* starts 1 us after. The net charge current is averaged over 200 periods
+* after the settle, which is short below 1 V, where the feed bias has too
+* little supply to run; scripts/held_bench.tcl runs the deck as its two
+* halves and adds their currents.
 * ----------------------------------------------------------------------------
-.include ../circuits/nunrect.spice
-
 .param pdbm    = {pin_dbm}
 .param rsel    = 1
-.param trf     = 0
-.param tsettle = {vhold < 1 ? 4u : 9u}
+.param trf     = 3u
+.param tsettle = {trf + (vhold < 1 ? 4u : 9u)}
 .include common/rf.inc
-.include common/ports.inc
 
-XIP    RF      VSTORE  VCORE  EN  RANGE  VREF  0  nunrect
-VHOLD  VSTORE  0       {vhold}
-CCORE  VCORE   0       1p
+VHOLD  VSTORE  0       PWL(0 0 2u {vhold})
 
-.tran {tstep} {tfirst + 201/freq} 0 {tstep}
+.tran {part_step} {tfirst + 201/freq} 0 {part_step}
 
 .control
 save i(vhold) v(kfreq) v(kfirst)
@@ -27,7 +25,6 @@ let period = 1/v(kfreq)[0]
 let tstart = v(kfirst)[0]
 let tstop  = tstart + 200*period
 meas tran inet avg i(vhold) from=$&tstart to=$&tstop
-let charge_na = 1e9*inet
-echo "charge_na = $&charge_na"
+echo "window main $&inet"
 .endc
 .end

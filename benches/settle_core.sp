@@ -1,11 +1,13 @@
 * settle_core.sp  Start and settle record of the multiplier behind the match
 * ----------------------------------------------------------------------------
-* The match and the multiplier alone from RF start to trecord, with the
-* storage held at vhold, as the stages and charge benches run them.
+* The match and the multiplier alone from RF start to trecord after it, with
+* the storage held at vhold, as the stages and charge benches run them: it
+* comes up from 0 V in 2 us with RF off and the carrier starts 1 us after.
 * ----------------------------------------------------------------------------
 .param pdbm    = {pin_dbm}
-.param trf     = 0
-.param tsettle = {trecord}
+.param trf     = 3u
+.param trun    = {trecord}
+.param tsettle = {trf + trun}
 .include common/rf.inc
 
 * the same instance path as in the whole IP
@@ -15,7 +17,7 @@ xrect  RFIN    VSTORE  VSS    nunrect_rectifier
 .ends settle_core
 
 XIP    RF      VSTORE  0      settle_core
-VHOLD  VSTORE  0       {vhold}
+VHOLD  VSTORE  0       PWL(0 0 2u {vhold})
 
 .include common/windows.inc
 .end

@@ -486,6 +486,39 @@ against 1.490 V. Without the top start feeds the drawn core read
 stage_step 0.035 V and output_light 1.487 V at ss_cold (signoff sim), so
 the gated kick carries most of those two losses.
 
+1.24 Held benches started from an operating point that is not unique
+--------------------------------------------------------------------
+Every held RF bench held VSTORE at its voltage from the operating point,
+and the operating point of the multiplier's bias with RF off is not
+unique. With 1.2 V held at tt, the whole IP's operating point put ST at
+0 V, VAUX at 0.923 V and G6 at 0.908 V; the match and multiplier alone
+found ST at 0.142 V, VAUX at 0.760 V and G6 at 0.685 V, and a DC sweep of
+the held source from 0 V (each point continued from the one before) a
+third state, VAUX at 0.890 V. Each stayed put with the solver's current
+tolerance at 1e-14 or 1e-16 A, so each is a solution and not a solver
+error: the compensation's high-impedance nodes allow several. The held
+figure then depends on which one the deck's circuit finds. In scratch runs
+of the eff deck (915 MHz, -10 dBm, 1.2 V, range 1, extracted, 40 ps, 13 us
+after RF start) the whole IP from its operating point read 13.66% at
+ss_cold and 14.97% at tt (the figures of the whole run), while the
+multiplier alone from its operating point plus the housekeeping's draw
+read 12.73% and 14.69%; at ff_hot the two agreed (14.05% and 14.08%).
+
+Fix in the benches: no held bench starts from an operating point. The
+storage comes up from 0 V to the first hold in 2 us with RF off and the
+carrier starts 1 us later, as in the early bench. From that start the
+whole IP read 10.617 uA at ss_cold and 12.235 uA at tt, and the
+multiplier alone 10.784 and 12.443 uA with the housekeeping's draw of
+0.171 and 0.211 uA, so the two halves add up to the whole within 3.4 nA
+(0.004 point). The eff, light and bootstrap benches therefore run as two
+halves (``scripts/held_bench.tcl``): the match and multiplier at the RF
+step and the housekeeping at 10 ns, for half the CPU time of the whole
+IP (204 against 416 CPU seconds for this point at ss_cold). The efficiency
+at ss_cold falls by 0.93 point against the operating point's start, which
+lifted the compensation's nodes above where a start from an empty bias
+puts them; this is part of the slow settle of note 1.20 (pending item
+settle).
+
 2. Reference
 ============
 

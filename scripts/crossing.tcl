@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # crossing.tcl  Storage voltage where the net charge current crosses zero
 # ----------------------------------------------------------------------------
-# The light bench holds VSTORE at a few voltages in turn and logs one line a
-# hold, "point VHOLD INET", with INET the net charge current in nA. The
-# output under light load is where INET falls through zero.
+# The light bench holds VSTORE at a few voltages in turn; for each hold
+# scripts/held_bench.tcl writes one line, "point VHOLD INET", with INET the
+# net charge current in nA. The output under light load is where INET falls
+# through zero.
 
 namespace eval crossing {}
 
@@ -58,34 +59,4 @@ proc crossing::find {points} {
         return [list [lindex $points end 0] above]
     }
     error "no single fall through zero in the held points"
-}
-
-# ----------------------------------------------------------------------------
-# Post step of the light bench
-# ----------------------------------------------------------------------------
-proc crossing::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set log [file join $::env(SIGNOFF_DIR) run.log]
-    if {![file readable $log]} {
-        error "no run log at $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-
-    lassign [find [parse $text]] volts kind
-    switch -- $kind {
-        above { puts "note: current still positive at the highest hold, so the figure is a lower bound" }
-        below { puts "note: current negative at every hold, so the figure is extrapolated" }
-    }
-    puts [format "vstore_v = %.4f" $volts]
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "crossing.tcl"} {
-    if {[catch crossing::main message]} {
-        puts stderr "crossing: $message"
-        exit 1
-    }
 }

@@ -8,70 +8,49 @@
 set root [pwd]
 source [file join $root scripts model_fit.tcl]
 
-proc fail {message} {
-    puts stderr "model_bench: $message"
-    exit 1
-}
-
-proc env_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
+set bench_name model_bench
+source [file join $root scripts spice_runs.tcl]
+source [file join $root scripts held_bench.tcl]
 
 set run_dir [env_value SIGNOFF_DIR]
-set header  [env_value SIGNOFF_HEADER]
-set netlist [env_value SIGNOFF_NETLIST]
 set pin_dbm [env_value SIGNOFF_PIN_DBM]
 set freq    915e6
 
 # ----------------------------------------------------------------------------
 # Transistor runs
 # ----------------------------------------------------------------------------
-# The corner's header and cells go after the deck's title line, and the
-# deck's own includes are made absolute, because the run folder is elsewhere.
-proc compose {deck target} {
-    global header netlist
-    set channel [open $deck]
-    set lines [split [read $channel] \n]
-    close $channel
+enter_run_dir
 
-    set base [file dirname [file normalize $deck]]
-    set out [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\""]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
-            set line ".include \"[file normalize [file join $base $path]]\""
-        }
-        lappend out $line
-    }
-    set channel [open $target w]
-    puts $channel [join $out \n]
-    close $channel
+# The held staircase runs as the two halves of a held bench; the fit reads
+# held.log, one line a hold: "point VHOLD INET_NA VRF_V GIN_S CIN_F", the net
+# current from both halves and the input from the front half.
+set common [file join $root benches common]
+set deck   [file join $root benches model_held.sp]
+set front_log [simulate held_front $deck [list [file join $common front.inc] [file join $common input_probe.inc]]]
+set house_log [simulate held_house $deck [list [file join $common house.inc]]]
+if {[catch {held::add [held::windows $front_log front] [held::windows $house_log house]} held]} {
+    fail $held
 }
-
-proc simulate {name deck} {
-    global run_dir
-    compose $deck [file join $run_dir $name.sp]
-    set log [file join $run_dir $name.log]
-    if {[catch {exec ngspice -b $name.sp >$log 2>@1} message]} {
-        fail "ngspice run $name failed: $message (see $log)"
+set points {}
+foreach line [split $front_log \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 0] ne "probe"} continue
+    if {[llength $fields] != 5} {
+        fail "garbled probe line: '$line'"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
-        fail "ngspice run $name reported '$line'"
+    lassign $fields - volts vrf gin cin
+    if {![dict exists $held $volts]} {
+        fail "no window for the probe at $volts V"
     }
-    return $text
+    lappend points [format "point %s %.9g %s %s %s" $volts [expr {1e9 * [dict get $held $volts]}] $vrf $gin $cin]
 }
-
-cd $run_dir
-set channel [open .spiceinit w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+if {[llength $points] != [dict size $held]} {
+    fail "[llength $points] probe lines for [dict size $held] windows"
+}
+set channel [open held.log w]
+puts $channel [join $points \n]
 close $channel
 
-simulate held [file join $root benches model_held.sp]
 simulate draw [file join $root benches model_draw.sp]
 set thresholds [simulate thresholds [file join $root benches thresholds.sp]]
 

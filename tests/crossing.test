@@ -80,14 +80,4 @@ test crossing-4.4 {a short line fails} -body {
     crossing::parse "point 1.4 100\npoint 1.6\n"
 } -returnCodes error -result {garbled point line: 'point 1.6'}
 
-test crossing-4.5 {a missing log fails} -setup {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] no_such_run]
-} -body {
-    crossing::main
-} -cleanup {
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $saved
-} -returnCodes error -match glob -result {no run log at *}
-
 cleanupTests

@@ -2,7 +2,7 @@
 * rf.inc  50 ohm RF source with a ten-period envelope
 * ----------------------------------------------------------------------------
 * The deck sets pdbm (available power in dBm), freq, trf (the carrier's
-* start) and tsettle (the settle before its first window). The step is
+* start) and tsettle (the time its first window starts). The step is
 * 40 ps so that a whole run fits the time of continuous integration; with
 * the held efficiency settled for 13 us, 20 ps reads 0.04 point lower at
 * tt, 0.03 higher at ss_cold and 0.11 lower at ff_hot (Nunrect benches,

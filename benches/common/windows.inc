@@ -8,12 +8,13 @@
 * kind (1 efficiency in %, 0.1 point; 2 current in uA, 0.75%; 3 light-load
 * net current in nA, 4 nA; 4 smallest stage step in V, 2 mV).
 BKKIND  KKIND  0       v = {kind}
+BKTRF   KTRF   0       v = {trf}
 BKHOLD  KHOLD  0       v = {vhold}
 
 .tran {tstep} {tfirst} 0 {tstep}
 
 .control
-save i(vhold) v(kfreq) v(kpav) v(kfirst) v(kkind) v(khold)
+save i(vhold) v(kfreq) v(kpav) v(kfirst) v(kkind) v(khold) v(ktrf)
 + v(xip.xrect.vaux) v(xip.xrect.g5) v(xip.xrect.g6) v(vstore)
 + v(xip.xrect.h1) v(xip.xrect.h2) v(xip.xrect.h3) v(xip.xrect.h4) v(xip.xrect.h5)
 run
@@ -24,11 +25,12 @@ if kind < 0.5 | kind > 4.5
   quit 1
 end
 let window = 200/v(kfreq)[0]
-let count  = floor(v(kfirst)[0]/1u + 0.5)
+let trf    = v(ktrf)[0]
+let count  = floor((v(kfirst)[0] - trf)/1u + 0.5)
 let figure = 0*vector(count)
 let k = 0
 while k < count
-  let tend   = (k + 1)*1u
+  let tend   = trf + (k + 1)*1u
   let tbegin = tend - window
   meas tran inet avg i(vhold) from=$&tbegin to=$&tend
   meas tran vaux avg v(xip.xrect.vaux) from=$&tbegin to=$&tend
