@@ -1,15 +1,15 @@
 * charge.sp  Multiplier charge current into a held VSTORE
 * ----------------------------------------------------------------------------
 * The rectifier alone behind the match. The storage comes up from 0 V in
-* 2 us with RF off, never from an operating point, and the carrier starts
-* 1 us after. charge_ua is the current into the held storage, averaged over
+* 0.5 us with RF off, never from an operating point, and the carrier starts
+* 0.5 us after. charge_ua is the current into the held storage, averaged over
 * whole carrier periods once the compensation has settled; drift_ua compares
 * it with the window before.
 * ----------------------------------------------------------------------------
 .include ../circuits/nunrect_match.spice
 
 .param pdbm    = {pin_dbm}
-.param trf     = 3u
+.param trf     = 1u
 * from 13 to 16 us of settle the charge current moved 0.5% or less
 .param tsettle = {trf + 13u}
 .param periods = 200
@@ -17,7 +17,7 @@
 
 XMATCH RF      RFIN    0       nunrect_match
 XRECT  RFIN    VSTORE  0       nunrect_rectifier
-VHOLD  VSTORE  0       PWL(0 0 2u {vhold})
+VHOLD  VSTORE  0       PWL(0 0 0.5u {vhold})
 
 * settle and window constants for the control section
 BKSET  KSET    0       v = {tfirst}

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * The storage is held at 1.4, 1.5, 1.6, 1.7 and 1.8 V in turn, with only the
 * reference, monitor and limiter on it. It comes up from 0 V to the first
-* hold in 2 us with RF off, and the carrier starts 1 us after. The first
+* hold in 0.5 us with RF off, and the carrier starts 0.5 us after. The first
 * hold settles the compensation; each later step settles for tstair. Each
 * hold logs the mean current into the storage over its last 200 periods as
 * "window VHOLD AMPS"; scripts/held_bench.tcl runs the deck as its two
@@ -17,7 +17,7 @@
 * ----------------------------------------------------------------------------
 .param pdbm    = {pin_dbm}
 .param rsel    = 1
-.param trf     = 3u
+.param trf     = 1u
 .param tsettle = {trf + 9u}
 .param tstair  = {2u + settle_extra}
 .include common/rf.inc
@@ -29,7 +29,7 @@
 .param t4 = {t3 + tstair + tw}
 .param t5 = {t4 + tstair + tw}
 
-VHOLD  VSTORE  0       PWL(0 0 2u 1.4 {t1} 1.4 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.6
+VHOLD  VSTORE  0       PWL(0 0 0.5u 1.4 {t1} 1.4 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.6
 +                        {t3} 1.6 {t3+20n} 1.7 {t4} 1.7 {t4+20n} 1.8)
 BKSTAIR KSTAIR 0       v = {tstair}
 

@@ -1,20 +1,21 @@
 * model_held.sp  Held points of the model's fit
 * ----------------------------------------------------------------------------
 * The storage is held at 0.3, 1.1, 1.3 and 1.2 V in turn at 915 MHz. It
-* comes up from 0 V to 0.3 V in 2 us with RF off and the carrier starts 1 us
-* after, so the low hold comes first, while the compensation's bias is still
-* dead, and the hold at 1.1 V then settles it. scripts/model_bench.tcl runs
-* the deck as the two halves of scripts/held_bench.tcl, the front half with
-* benches/common/input_probe.inc as well. Each hold logs the mean current
-* into the storage over its last 200 periods as "window VHOLD AMPS", and in
-* the front half "probe VHOLD VRF_V GIN_S CIN_F": the RF amplitude at the
-* multiplier input and the multiplier's input admittance at the carrier. The
-* hold at 1.2 V is the judged point, which the fit never reads.
+* comes up from 0 V to 0.3 V in 0.5 us with RF off and the carrier starts
+* 0.5 us after, so the low hold comes first, while the compensation's bias
+* is still dead, and the hold at 1.1 V then settles it.
+* scripts/model_bench.tcl runs the deck as the two halves of
+* scripts/held_bench.tcl, the front half with benches/common/input_probe.inc
+* as well. Each hold logs the mean current into the storage over its last
+* 200 periods as "window VHOLD AMPS", and in the front half "probe VHOLD
+* VRF_V GIN_S CIN_F": the RF amplitude at the multiplier input and the
+* multiplier's input admittance at the carrier. The hold at 1.2 V is the
+* judged point, which the fit never reads.
 * ----------------------------------------------------------------------------
 .param freq    = 915e6
 .param pdbm    = {pin_dbm}
 .param rsel    = 1
-.param trf     = 3u
+.param trf     = 1u
 .param tsettle = 9u
 .param tlow    = 1u
 .param tstair  = {2u + settle_extra}
@@ -25,7 +26,7 @@
 .param t3 = {t2 + tstair}
 .param t4 = {t3 + tstair}
 
-VHOLD  VSTORE  0       PWL(0 0 2u 0.3 {t1} 0.3 {t1+20n} 1.1 {t2} 1.1 {t2+20n} 1.3
+VHOLD  VSTORE  0       PWL(0 0 0.5u 0.3 {t1} 0.3 {t1+20n} 1.1 {t2} 1.1 {t2+20n} 1.3
 +                        {t3} 1.3 {t3+20n} 1.2)
 * the core load, switched off by range 1, as in eff
 RCORE  VCORE   0       600k

@@ -1,8 +1,8 @@
 * stages.sp  Stage steps and compensation with VSTORE held
 * ----------------------------------------------------------------------------
 * VSTORE is held at 1.8, 1.5, 1.2 and 1.0 V in turn. It comes up from 0 V to
-* the first hold in 2 us with RF off, never from an operating point, and the
-* carrier starts 1 us after. The first hold settles the compensation and
+* the first hold in 0.5 us with RF off, never from an operating point, and the
+* carrier starts 0.5 us after. The first hold settles the compensation and
 * each later step settles for tstair. Each hold prints
 * its stages' steps (held node to held node) and each D1 gate's bias above
 * its anode, averaged over its last 200 periods, and the run prints the
@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 
 .param pdbm    = {pin_dbm}
-.param trf     = 3u
+.param trf     = 1u
 .param tsettle = {trf + 9u}
 .param tstair  = {2u + settle_extra}
 .include common/rf.inc
@@ -24,7 +24,7 @@
 
 XMATCH RF      RFIN    0      nunrect_match
 XRECT  RFIN    VSTORE  0      nunrect_rectifier
-VHOLD  VSTORE  0       PWL(0 0 2u 1.8 {t1} 1.8 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.2 {t3} 1.2 {t3+20n} 1.0)
+VHOLD  VSTORE  0       PWL(0 0 0.5u 1.8 {t1} 1.8 {t1+20n} 1.5 {t2} 1.5 {t2+20n} 1.2 {t3} 1.2 {t3+20n} 1.0)
 BKSTAIR KSTAIR 0       v = {tstair}
 
 .tran {tstep} {t4 + 1n} 0 {tstep}

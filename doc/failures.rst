@@ -519,6 +519,28 @@ lifted the compensation's nodes above where a start from an empty bias
 puts them; this is part of the slow settle of note 1.20 (pending item
 settle).
 
+Not fixed in the circuit: at -14 dBm the compensation does not start
+within the benches' settle from a bias at rest. With the storage ramped to
+the hold with RF off, ``signoff sim`` at ss_cold read multiplier_startup
+at -86, -147 and -232 nA at 0.3, 0.7 and 1.1 V (4 and 9 us settle;
+445, 88.5 and 260 nA from the operating point), output_light at 1.018 V
+(the net current negative at every hold from 1.4 to 1.8 V, so the figure
+is extrapolated; 1.487 V from the operating point) and stage_step at
+-0.002 V (0.034 V); at tt they read 79 nA, 1.648 V and 0.145 V. The
+operating point had started these benches with the feeds running. Scratch
+runs of the match and multiplier alone at ss_cold and -14 dBm (the settle
+record's deck, 40 ps, storage ramped to the hold with RF off, 30 us)
+show why: held at 0.7 V, VAUX stood at 0.43 V after the ramp and crept up
+to 0.66 V over 10 us, below VSTORE, so the detector pairs kept the feeds
+off and the gated kick of note 1.23, which needs a fast rise of VAUX, did
+not act; the net current was -224 nA at 1 us, turned positive at 15 us and
+still rose at 30 us (1157 nA). Held at 0.3 V it turned positive at 13 us
+and read 117 nA at 30 us. With RF off VAUX rests 0.14 to 0.3 V below
+VSTORE, DA1's gate sits on VAUX, so at a weak carrier the auxiliary
+doubler starts from a gate drive below its own source and takes some
+10 us to lift VAUX past VSTORE. The rows stay listed in signoff/pending
+with these figures; the start at -14 dBm is the next design change.
+
 2. Reference
 ============
 
