@@ -113,32 +113,32 @@ and settle.
    * - efficiency_915
      - -10 dBm, 915 MHz, VSTORE held at 1.2 V
      - at least 12%
-     - 14.97%
-     - 13.66% (ss_cold)
+     - 14.68%
+     - 12.74% (ss_cold)
      - extracted
    * - efficiency_band
      - as above, 860 and 960 MHz
      - at least 7%
-     - 13.66% (860 MHz)
-     - 11.63% (ff_hot, 860 MHz)
+     - 13.35% (860 MHz)
+     - 10.72% (ss_cold, 960 MHz)
      - extracted
    * - efficiency_stretch
      - as efficiency_915, typical
      - at least 20% (stretch)
-     - 14.97%
-     - 14.97%, missed by 5.03 points
+     - 14.68%
+     - 14.68%, missed by 5.32 points
      - extracted
    * - output_light
      - -14 dBm, 915 MHz, loaded by reference, monitor and limiter only
      - at least 1.5 V
-     - 1.666 V
-     - 1.487 V (ss_cold), missed, pending
+     - 1.650 V
+     - 1.027 V (ss_cold), missed, pending
      - extracted
    * - multiplier_startup
      - -14 dBm, VSTORE held at 0.3, 0.7 and 1.1 V
      - at least 10 nA
-     - 854 nA (0.3 V)
-     - 88.5 nA (ss_cold, 0.7 V)
+     - 76 nA (0.7 V)
+     - -230 nA (ss_cold, 1.1 V), missed, pending
      - extracted
    * - storage_clamp
      - 0 dBm, core disabled, 1 nF from 1.7 V
@@ -215,20 +215,20 @@ and settle.
    * - model_enable
      - model, empty 100 pF, -10 dBm, range 0
      - at most 30 us
-     - 13.12 us
-     - 17.04 us (ss_cold)
+     - 13.80 us
+     - 200 us (ss_cold, EN never rises in the model), missed, pending
      - model
    * - model_agreement
      - model against transistors, -10 dBm, 1.2 V
      - at most 15%
-     - 5.14%
-     - 9.44% (ss_cold)
+     - 5.17%
+     - 9.39% (ss_cold)
      - model against extracted
    * - model_enable_tt (project)
      - as model_enable, typical
      - at most 30 us
-     - 13.12 us
-     - 13.12 us
+     - 13.80 us
+     - 13.80 us
      - model
    * - rfoff_draw (project)
      - RF off, 1.0 to 1.95 V
@@ -285,10 +285,11 @@ and settle.
      - 1.930 V
      - schematic
    * - charge_current (drawn core)
-     - multiplier alone behind the match, -10 dBm, 1.2 V held
+     - multiplier alone behind the match, -10 dBm, VSTORE ramped to 1.2 V
+       with RF off and held
      - at least 10 uA
-     - 12.69 uA
-     - 11.55 uA (ss_cold)
+     - 12.45 uA
+     - 10.79 uA (ss_cold)
      - extracted
    * - early_charge (drawn core)
      - multiplier alone behind the match, -10 dBm, VSTORE ramped to 0.3 V
@@ -309,10 +310,13 @@ command lines, a few at a time, and the pictures drawn by ``make plots``. Every 
 whole IP with the multiplier extracted, VSTORE held at 1.2 V and range 1
 (the eff bench's 13 us settle and 200-period window, 40 ps), unless the
 plot says otherwise. The runs were made on 2026-12-23 on the circuits
-before the start fix of failure note 1.23 and were not rerun after it; at
-915 MHz the whole run after the fix reads 14.97% at tt, 13.66% at ss_cold
-and 14.05% at ff_hot, against 15.00%, 13.57% and 13.66% in the whole run
-before it.
+before the start fix of failure note 1.23, with the held point started
+from an operating point, and were not rerun since. The held benches now
+bring the storage up with RF off before the carrier starts (failure note
+1.24): at 915 MHz the whole run of commit 8804893 reads 14.68% at tt,
+12.74% at ss_cold and 14.08% at ff_hot, against 15.00%, 13.57% and 13.66%
+in the run behind these curves, so the slow corner's curve lies about
+0.8 point lower than drawn.
 
 Efficiency against frequency at -10 dBm, at the three corners, with the
 band marked:
@@ -326,7 +330,7 @@ corner's curve lies higher in frequency (13.49% at 980 MHz against 10.01%
 at 840 MHz) and the slow corner's lower (12.48% at 840 MHz, 10.11% at
 980 MHz), as the multiplier's input capacitance moves with the corner.
 The points at 860, 915 and 960 MHz at ss_cold and ff_hot are those of the
-whole signoff run of section 3 (the same bench and conditions); every
+whole signoff run of that time (the same bench and conditions); every
 other point is from ``make curves``.
 
 Efficiency against available power at 915 MHz, typical corner:
@@ -649,36 +653,44 @@ reasons and figures, are listed below; the full reasons are in
    * - Item
      - Reason
    * - output_light
-     - 1.490 V at ss_cold, -14 dBm, against at least 1.5 V: the top stage
-       has no feed headroom under VAUX at the slow corner, so it runs
-       nearly uncompensated at light load (failure notes 1.20 and 1.21).
-       The figure is converged neither in step nor in settle. Three
-       attempts and more are recorded in Attempts on the output_light row;
-       the row stays printed as unmet with its best figure.
+     - 1.027 V at ss_cold, -14 dBm, against at least 1.5 V (whole run of
+       commit 8804893): with the storage brought up to the first hold with
+       RF off, the compensation has not started within the bench's settle,
+       so the net current is negative at every hold (failure note 1.24).
+       The top stage also lacks feed headroom under VAUX there (failure
+       notes 1.20 and 1.21). Attempts in Attempts on the output_light row.
    * - stage_step (project row)
-     - 0.039 V, stage 6 at ss_cold, -14 dBm, 1.8 V held, against at least
-       0.05 V, for the same cause; attempts in Attempts on the stage_step
-       row.
+     - -0.002 V at ss_cold, -14 dBm, against at least 0.05 V, for the same
+       cause; attempts in Attempts on the stage_step row.
+   * - multiplier_startup
+     - -87, -148 and -230 nA at 0.3, 0.7 and 1.1 V held, ss_cold, -14 dBm,
+       against at least 10 nA: from a bias at rest the compensation starts
+       only some 13 to 15 us after RF start at this power and corner, after
+       the bench's settle (failure note 1.24). Six attempts in Attempts on
+       the multiplier_startup row.
+   * - model_enable
+     - 200 us at ss_cold (EN never rises in the model) against at most
+       30 us: the model's uncompensated line, fitted through the one hold
+       at 0.3 V with the bias at rest, stalls at 0.70 V, below the model's
+       compensated region; on transistors EN rises at 22.15 us.
    * - mim_overlap
      - tool: the extraction adds a metal4-to-metal3 overlap capacitance
        across every MIM capacitor (about 0.45 pF over the core), although
        the capacitor's own top plate lies between the two; the match was
        retuned on that extraction.
-   * - step
-     - The held RF benches are not all converged in step and settle at
-       every corner (Nunrect benches, section 5): efficiency_915 moved
-       0.11 point at ff_hot at half the step and 0.12 point at ss_cold
-       with a 3 us longer settle, against the 0.1 point of a converged
-       figure.
+   * - settle, headroom, step
+     - The compensation settles over tens of microseconds and the top
+       feeds lack headroom under VAUX, so the held RF benches are not all
+       converged in step and settle at every corner (Nunrect benches,
+       section 5, and failure notes 1.20 and 1.22).
+   * - margin
+     - The start fix of failure note 1.23 cost some rows margin, measured
+       on the benches as they stood before failure note 1.24.
    * - ci_time
-     - A whole ``.ci/run`` costs more CPU time than the specification's
-       budget allows: 203.5 CPU minutes before the model was added, on
-       the machine of that record, and the model bench about 24 CPU
-       minutes a corner on a machine about three times slower, so about
-       four model runs (three corners and the model-moving fault) add
-       roughly a third to a whole run. The whole run of section 3 used
-       923 CPU minutes on the slower machine. The held benches wait on the slow
-       settle of the top feeds (failure note 1.20).
+     - A whole ``.ci/run`` used 196 to 197 CPU minutes on a machine where
+       the thresholds bench takes 6.4 to 6.9 CPU seconds a sample, about
+       170 to 185 minutes at 6 s a sample: under the 200 that a run may
+       never exceed, above the 150 aimed at (Nunrect benches, section 1).
 
 Three planted faults are run: a start-up slip in the reference (the
 start-up device's drain on the wrong gate line), caught by

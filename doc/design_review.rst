@@ -315,7 +315,8 @@ The findings and their cover are as follows.
        at ss_cold. model_enable passes only because the model is too fast
        below 0.5 V.
      - High
-     - Fixed. The rise of VAUX at RF start kicks the feed bias's loop
+     - Fixed at -10 dBm; open at -14 dBm from a bias at rest. The rise of
+       VAUX at RF start kicks the feed bias's loop
        through a 0.2 pF MIM and a gating diode that leaves a running loop
        alone, and two start feeds driven by VAUX less VSTORE lift the top
        gates before the mirrors run (failure note 1.23, with the attempts).
@@ -329,7 +330,12 @@ The findings and their cover are as follows.
        and 8.27 uA at ff_hot; make from-empty's point (50 ps):
        EN at 22.2 us at ss_cold, 16.7 us at tt and 14.1 us at ff_hot
        (Nunrect benches, section 3). The fix costs margin on other rows,
-       listed in signoff/pending (margin).
+       listed in signoff/pending (margin). At -14 dBm VAUX rises too slowly
+       to kick: with the held benches brought up by a ramp with RF off
+       (R20), multiplier_startup reads -87 to -230 nA at ss_cold in the
+       whole .ci/run of commit 8804893, and scratch runs turn positive only
+       13 to 15 us after RF start (failure note 1.24; six attempts in the
+       attempts record of multiplier_startup). Listed in signoff/pending.
    * - R19
      - The held figures settle over tens of microseconds, and the top feeds
        run out of headroom under VAUX (VAUX less G6 under 20 mV at ss_cold
@@ -356,22 +362,35 @@ The findings and their cover are as follows.
        straight line from 1.6 to 1.8 V runs across the limiter's knee.
      - Medium
      - Open in part. The light bench now holds 1.7 V as well, so its
-       crossing is read between two holds of the multiplier's own. Each
-       held bench is still to settle for as long as the settle record
-       shows at every corner, once the compensation settles fast.
+       crossing is read between two holds of the multiplier's own. The
+       held benches started from an operating point, which is not unique
+       for the compensation's bias and had put the feeds running: from
+       that start efficiency_915 read 0.93 point higher at ss_cold than
+       from a start with the bias at rest (failure note 1.24). No held
+       bench starts from an operating point now; the storage comes up with
+       RF off and the carrier starts 0.5 us later. Each held bench is
+       still to settle for as long as the settle record shows at every
+       corner, once the compensation settles fast; the settle record was
+       not rerun from the new start.
      - light bench (row output_light); make convergence and make settle
      - Whole .ci/run of commit 80d6b1b: output_light 1.666 V at tt (read
        between the 1.6 and 1.7 V holds; 1.605 V with the straight line to
-       1.8 V before), 1.487 V at ss_cold and 1.570 V at ff_hot. Listed in signoff/pending (step, and the rows output_light
-       and stage_step).
+       1.8 V before), 1.487 V at ss_cold and 1.570 V at ff_hot. Whole
+       .ci/run of commit 8804893, from the ramp: efficiency_915 12.74% at
+       ss_cold (13.66% before), output_light 1.650 V at tt and 1.027 V at
+       ss_cold, where the compensation has not started (R18). Listed in
+       signoff/pending (step, and the rows output_light, stage_step,
+       multiplier_startup and model_enable).
    * - R21
      - The landing run of commit 2192426 took 7,035 s of CI's 7,200 s on
        a machine about three times slower than one where the thresholds
        bench takes 6 CPU seconds a sample.
      - High
-     - Open. The budget is 150 CPU minutes on the 6 s machine, most of it
-       in held benches waiting for the bias, so it follows a compensation
-       that settles in a few microseconds.
+     - Open in part. The held benches run as two halves whose currents
+       add: the match and multiplier at the RF step, the housekeeping at
+       10 ns (failure note 1.24), for half their CPU time, and their ramp
+       with RF off takes 1 us. The budget of 150 CPU minutes on the 6 s
+       machine follows a compensation that settles in a few microseconds.
      - CPU time of the whole .ci/run, recorded in Nunrect benches,
        section 1
      - Whole .ci/run of commit 3c7b6a5 on a clean clone with nothing else
@@ -379,4 +398,9 @@ The findings and their cover are as follows.
        at 6.2 s a thresholds sample, about 233 minutes at 6 s a sample,
        above both 150 and 200 (the surge bench now stops at 32 us; the
        early bench, the 1.7 V light hold and the model bench add to it).
-       Listed in signoff/pending (ci_time).
+       After the halves: the whole .ci/run of commit 27650ac with nothing
+       else running used 196.9 CPU minutes in 32.1 minutes at 6.4 s a
+       sample, about 185 minutes at 6 s; that of commit 8804893 used 196.1
+       minutes in 34.3 minutes at 6.9 s a sample while scratch runs shared
+       the machine for about a third of it, about 171 minutes at 6 s.
+       Under 200, above 150; listed in signoff/pending (ci_time).

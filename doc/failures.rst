@@ -505,15 +505,20 @@ multiplier alone from its operating point plus the housekeeping's draw
 read 12.73% and 14.69%; at ff_hot the two agreed (14.05% and 14.08%).
 
 Fix in the benches: no held bench starts from an operating point. The
-storage comes up from 0 V to the first hold in 2 us with RF off and the
-carrier starts 1 us later, as in the early bench. From that start the
-whole IP read 10.617 uA at ss_cold and 12.235 uA at tt, and the
-multiplier alone 10.784 and 12.443 uA with the housekeeping's draw of
-0.171 and 0.211 uA, so the two halves add up to the whole within 3.4 nA
-(0.004 point). The eff, light and bootstrap benches therefore run as two
-halves (``scripts/held_bench.tcl``): the match and multiplier at the RF
-step and the housekeeping at 10 ns, for half the CPU time of the whole
-IP (204 against 416 CPU seconds for this point at ss_cold). The efficiency
+storage comes up from 0 V to the first hold with RF off and the carrier
+starts after it. The runs here brought it up in 2 us and started the
+carrier 1 us later, as in the early bench; the benches now take 0.5 us and
+0.5 us, which read efficiency_915 at 14.683% (tt) and 12.744% (ss_cold)
+against 14.682% and 12.740% (``signoff sim`` of the eff bench at 915 MHz
+on scratch copies of the deck), for about 2 us less of the RF step in
+every held run. From the 2 us start the whole IP read 10.617 uA at
+ss_cold and 12.235 uA at tt, and the multiplier alone 10.784 and 12.443 uA
+with the housekeeping's draw of 0.171 and 0.211 uA, so the two halves add
+up to the whole within 3.4 nA (0.004 point). The eff, light and bootstrap
+benches and the model's held staircase therefore run as two halves
+(``scripts/held_bench.tcl``): the match and multiplier at the RF step and
+the housekeeping at 10 ns, for half the CPU time of the whole IP (204
+against 416 CPU seconds for this point at ss_cold). The efficiency
 at ss_cold falls by 0.93 point against the operating point's start, which
 lifted the compensation's nodes above where a start from an empty bias
 puts them; this is part of the slow settle of note 1.20 (pending item
@@ -527,7 +532,10 @@ at -86, -147 and -232 nA at 0.3, 0.7 and 1.1 V (4 and 9 us settle;
 (the net current negative at every hold from 1.4 to 1.8 V, so the figure
 is extrapolated; 1.487 V from the operating point) and stage_step at
 -0.002 V (0.034 V); at tt they read 79 nA, 1.648 V and 0.145 V. The
-operating point had started these benches with the feeds running. Scratch
+operating point had started these benches with the feeds running. With
+the storage brought up in 3 us with the carrier already on, as a charge
+from empty would bring it, output_light still read 1.041 V and
+efficiency_915 12.78% at ss_cold (scratch copies of the decks). Scratch
 runs of the match and multiplier alone at ss_cold and -14 dBm (the settle
 record's deck, 40 ps, storage ramped to the hold with RF off, 30 us)
 show why: held at 0.7 V, VAUX stood at 0.43 V after the ramp and crept up
@@ -539,7 +547,17 @@ and read 117 nA at 30 us. With RF off VAUX rests 0.14 to 0.3 V below
 VSTORE, DA1's gate sits on VAUX, so at a weak carrier the auxiliary
 doubler starts from a gate drive below its own source and takes some
 10 us to lift VAUX past VSTORE. The rows stay listed in signoff/pending
-with these figures; the start at -14 dBm is the next design change.
+with these figures; the start at -14 dBm is the next design change, and
+four attempts on it are in the attempts record of multiplier_startup.
+
+The model's fit reads the same start: its uncompensated line runs through
+the hold at 0.3 V, where the bias is now at rest (3.75 uA at ss_cold in the
+whole run of commit 27650ac), with the compensated region's output
+resistance, so it reaches its open-circuit voltage at 0.70 V, below the
+0.8 V where the model's compensated region begins. The model then never
+raises EN at ss_cold (model_enable 200 us, the run's length, listed in
+signoff/pending), while the transistors raise it at 22.15 us from an empty
+100 pF; the uncompensated region needs a fit of its own.
 
 2. Reference
 ============

@@ -63,8 +63,8 @@ capacitors of its extracted netlist.
 | LVS | match (netgen), deep n-well junctions not extracted as diodes |
 
 The drawn core's own rows hold the multiplier alone behind the match at
--10 dBm available and 915 MHz: charge_current with VSTORE at 1.2 V
-(`benches/charge.sp`), whose limit of 10 uA is the specification's 12% at
+-10 dBm available and 915 MHz: charge_current with VSTORE brought up to
+1.2 V with RF off and held there (`benches/charge.sp`), whose limit of 10 uA is the specification's 12% at
 1.2 V and 100 uW, and early_charge, the mean charge into a storage ramped
 to 0.3 V with RF off, from 0.5 to 5 us after RF start
 (`benches/early.sp`), which guards the start of the compensation from a
@@ -76,7 +76,7 @@ solver tolerance of 1e-4. The match
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| charge_current | at least 10 uA | 12.69 uA | 11.55 uA | 12.02 uA |
+| charge_current | at least 10 uA | 12.45 uA | 10.79 uA | 12.04 uA |
 | early_charge (project) | at least 4 uA | 7.12 uA | 5.04 uA | 8.27 uA |
 
 `make layout` builds the cell into `build/layout` in about 5 s, and
@@ -90,32 +90,39 @@ leakage.
 The figures below come from the whole `.ci/run` on a clean clone on
 2026-12-24 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic: the run of commit 80d6b1b, which added the start of the
-compensation from a low storage voltage (failure note 1.23), the light
-bench's 1.7 V hold and the shorter surge run. The rows of the blocks that
-it did not change read the same as in the whole run of commit d3dea45 to
-the digits shown. The start fix cost the multiplier's rows some margin,
-listed in `signoff/pending` (margin). The RF benches run at a 40 ps step
-and a relative solver tolerance of 1e-4 (failure note 1.21), and the surge
-bench at 80 ps and the default tolerance;
-eff settles for 13 us. `make convergence` shows which of them are converged
-(Nunrect benches, section 5, and `signoff/pending`). "Worst" is the worst
-corner and condition of the row, and the margin is the worst figure's
-distance from the limit. The verdict was SIGNOFF OPEN: every row is met
-except output_light and stage_step, both at ss_cold and -14 dBm, where the
-top stage has no feed headroom under VAUX (failure note 1.20); both are
-listed in `signoff/pending`. The model rows come from the model bench of
-the same run, which fits the real-number model at each corner from its own
+schematic: the run of commit 8804893. From that commit on, no held bench
+starts from an operating point: the storage comes up to its first hold
+with RF off and the carrier starts 0.5 us later, because the operating
+point of the compensation's bias is not unique and had started the held
+benches with the feeds running (failure note 1.24). The efficiency,
+light-load and start-up benches and the model's held staircase run as two
+halves whose currents add, the match and multiplier at the RF step and the
+housekeeping at 10 ns (`scripts/held_bench.tcl`). The rows of the blocks
+that this did not touch read the same as in the whole runs before. The RF
+benches run at a 40 ps step and a relative solver tolerance of 1e-4
+(failure note 1.21), and the surge bench at 80 ps and the default
+tolerance; eff settles for 13 us after RF start. `make convergence` shows
+which of them were converged before the change (Nunrect benches, section
+5, and `signoff/pending`). "Worst" is the worst corner and condition of
+the row, and the margin is the worst figure's distance from the limit.
+The verdict was SIGNOFF OPEN: every row is met except four, all at
+ss_cold and all listed in `signoff/pending`. At -14 dBm the compensation
+does not start within the benches' settle from a bias at rest
+(multiplier_startup, output_light, stage_step; failure note 1.24 and the
+attempts record of multiplier_startup), and the model's uncompensated
+region, fitted through the one low hold, now stalls below the compensated
+region (model_enable). The model rows come from the model bench of the
+same run, which fits the real-number model at each corner from its own
 transistor runs on the extracted multiplier (section 4 and the datasheet,
 section 7).
 
 | Row | Limit | Worst | Margin | Where, and the other corners |
 |---|---|---|---|---|
-| efficiency_915 | at least 12% | 13.66% | 1.66 points | ss_cold; 14.97% tt, 14.05% ff_hot |
-| efficiency_band | at least 7% | 11.63% | 4.63 points | ff_hot, 860 MHz; 11.66% ss_cold at 960 MHz, 13.66% tt at 860 MHz |
-| efficiency_stretch | at least 20% (stretch) | 14.97% | missed by 5.03 points | tt |
-| output_light | at least 1.5 V | 1.487 V | missed by 13 mV (pending) | ss_cold; 1.666 V tt, 1.570 V ff_hot |
-| multiplier_startup | at least 10 nA | 88.5 nA | 78.5 nA | ss_cold, 0.7 V held |
+| efficiency_915 | at least 12% | 12.74% | 0.74 point | ss_cold; 14.68% tt, 14.08% ff_hot |
+| efficiency_band | at least 7% | 10.72% | 3.72 points | ss_cold, 960 MHz; 11.69% ff_hot at 860 MHz, 13.35% tt at 860 MHz |
+| efficiency_stretch | at least 20% (stretch) | 14.68% | missed by 5.32 points | tt |
+| output_light | at least 1.5 V | 1.027 V | missed by 473 mV (pending) | ss_cold, the net current negative at every hold, extrapolated; 1.650 V tt, 1.574 V ff_hot |
+| multiplier_startup | at least 10 nA | -230 nA | missed by 240 nA (pending) | ss_cold, 1.1 V held (-87 and -148 nA at 0.3 and 0.7 V); 76 nA tt at 0.7 V, 1080 nA ff_hot at 0.3 V |
 | storage_clamp | at most 1.95 V | 1.804 V | 146 mV | ss_cold |
 | surge_clamp | at most 1.95 V | 1.845 V | 105 mV | ss_cold, empty 1 nF at 0 dBm |
 | enable_rise | at most 5 us | 2.36 us | 2.64 us | ss_cold; 1.85 us tt, 1.41 us ff_hot |
@@ -126,22 +133,22 @@ section 7).
 | iq | at most 500 nA | 211.3 nA | 288.7 nA | tt, 1.2 V |
 | limiter_stability | at least 45 degrees | 55.5 degrees | 10.5 degrees | ss_cold, 1 nF, 200 uA |
 | reference_startup | at most 50 us | 11.65 us | 38.35 us | ss_cold, 1 us ramp |
-| stage_step (project) | at least 0.05 V | 0.034 V | missed by 16 mV (pending) | ss_cold, -14 dBm, stage 6 with 1.8 V held; 0.132 V tt, 0.136 V ff_hot |
+| stage_step (project) | at least 0.05 V | -0.002 V | missed by 52 mV (pending) | ss_cold, -14 dBm; 0.130 V ss_cold at -10 dBm, 0.145 V tt, 0.137 V ff_hot |
 | rfoff_draw (project) | at most 100 nA | 72.2 nA | 27.8 nA | ff_hot, 1.95 V |
 | device_voltage (project) | at most 1.95 V | 1.811 V | 139 mV | ff_hot, every 1.8 V device |
 | thick_device_voltage (project) | at most 5.5 V | 2.413 V | 3.09 V | tt |
 | reference_current (project) | at least 15 nA | 16.76 nA | 1.76 nA | ss_cold; 16.74 nA lowest of 10 samples at tt |
 | reference_draw (project) | at most 45 nA | 41.2 nA | 3.8 nA | tt |
 | clamp_mismatch (project) | at most 1.95 V | 1.930 V | 20 mV | tt, 30 samples |
-| model_enable | at most 30 us | 17.04 us | 12.96 us | ss_cold (model); 13.12 us tt, 10.04 us ff_hot |
-| model_agreement | at most 15% | 9.44% | 5.56 points | ss_cold, model 9.60 uA against 10.60 uA on the transistors at 1.2 V; 5.14% tt, 0.10% ff_hot |
-| model_enable_tt (project) | at most 30 us | 13.12 us | 16.88 us | tt (model) |
+| model_enable | at most 30 us | 200 us | missed (pending) | ss_cold (model), EN never rises in the model's 200 us; 13.80 us tt, 14.97 us ff_hot |
+| model_agreement | at most 15% | 9.39% | 5.61 points | ss_cold, model 9.60 uA against 10.59 uA on the transistors at 1.2 V; 5.17% tt, 0.07% ff_hot |
+| model_enable_tt (project) | at most 30 us | 13.80 us | 16.20 us | tt (model) |
 
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
 multiplier_startup at least 11.8 nA there, both at ss_rc_low, with the
-eff bench's former 9 us settle and the solver's default tolerance; they
-were not rerun with 13 us or at 1e-4.
+eff bench's former 9 us settle, the solver's default tolerance and the
+held points started from an operating point; they were not rerun since.
 
 ## 4. Use
 
