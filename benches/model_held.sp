@@ -2,8 +2,8 @@
 * ----------------------------------------------------------------------------
 * The storage is held at 0.3, 1.1, 1.3 and 1.2 V in turn at 915 MHz. It
 * comes up from 0 V to 0.3 V in 0.5 us with RF off and the carrier starts
-* 0.5 us after, so the low hold comes first, while the compensation's bias
-* is still dead, and the hold at 1.1 V then settles it.
+* 0.5 us after, so the low hold starts from a bias at rest; it is read
+* 5 us after RF start, and the hold at 1.1 V then settles the bias.
 * scripts/model_bench.tcl runs the deck as the two halves of
 * scripts/held_bench.tcl, the front half with benches/common/input_probe.inc
 * as well. Each hold logs the mean current into the storage over its last
@@ -17,7 +17,10 @@
 .param rsel    = 1
 .param trf     = 1u
 .param tsettle = 9u
-.param tlow    = 1u
+* From an empty 100 pF at -10 dBm the storage passes 0.3 V 4 to 6 us after
+* RF start (Nunrect benches, section 3), when the start of the compensation
+* has acted, so the low hold is read as long after RF start.
+.param tlow    = 5u
 .param tstair  = {2u + settle_extra}
 .include common/rf.inc
 

@@ -666,7 +666,7 @@ reasons and figures, are listed below; the full reasons are in
      - -87, -148 and -230 nA at 0.3, 0.7 and 1.1 V held, ss_cold, -14 dBm,
        against at least 10 nA: from a bias at rest the compensation starts
        only some 13 to 15 us after RF start at this power and corner, after
-       the bench's settle (failure note 1.24). Six attempts in Attempts on
+       the bench's settle (failure note 1.24). Eight attempts in Attempts on
        the multiplier_startup row.
    * - model_enable
      - 200 us at ss_cold (EN never rises in the model) against at most

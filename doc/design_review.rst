@@ -334,7 +334,7 @@ The findings and their cover are as follows.
        to kick: with the held benches brought up by a ramp with RF off
        (R20), multiplier_startup reads -87 to -230 nA at ss_cold in the
        whole .ci/run of commit 8804893, and scratch runs turn positive only
-       13 to 15 us after RF start (failure note 1.24; six attempts in the
+       13 to 15 us after RF start (failure note 1.24; eight attempts in the
        attempts record of multiplier_startup). Listed in signoff/pending.
    * - R19
      - The held figures settle over tens of microseconds, and the top feeds

@@ -548,7 +548,7 @@ VSTORE, DA1's gate sits on VAUX, so at a weak carrier the auxiliary
 doubler starts from a gate drive below its own source and takes some
 10 us to lift VAUX past VSTORE. The rows stay listed in signoff/pending
 with these figures; the start at -14 dBm is the next design change, and
-four attempts on it are in the attempts record of multiplier_startup.
+eight attempts on it are in the attempts record of multiplier_startup.
 
 The model's fit reads the same start: its uncompensated line runs through
 the hold at 0.3 V, where the bias is now at rest (3.75 uA at ss_cold in the

@@ -78,6 +78,16 @@ current.
      - 2 us, but not held
      - +32 nA
      - -51 nA
+   * - The feed bias's PMOS pair (XMP1, XMP2) hung from VAUX in place of
+       VSTORE, low-Vt auxiliary diodes as drawn
+     - 18 us
+     - -31 nA
+     - 36 nA
+   * - The same PMOS pair on VAUX with the native auxiliary diodes (bodies
+       on VSTORE)
+     - 1 us, but not held
+     - +36 nA
+     - -15 nA
 
 None of them starts the compensation within the row's settle. The
 auxiliary doubler is itself uncompensated at this swing, so neither its
@@ -89,16 +99,21 @@ G6 from the first microsecond, yet the net current stayed between -51 and
 likely reading is that at 0.7 V the feed bias, a beta multiplier on
 VSTORE, passes almost nothing however the detector pairs steer it (failure
 note 1.23), so a VAUX that rises early does not by itself start the feeds,
-while the native diodes conduct back at the pump's trough.
+while the native diodes conduct back at the pump's trough. Hanging the
+feed bias from VAUX did not help either: with low-Vt auxiliary diodes
+VAUX rises no sooner, and with native ones the held efficiency at tt,
+-10 dBm and 1.2 V fell from 15.00% to about -0.1% over 16 us (the same
+scratch deck at -10 dBm, match and multiplier only), so the native
+diodes' reverse conduction rules them out as drawn.
 
 3. Next direction
 =================
 
-The last two attempts suggest that an early VAUX is not enough: the feed
-current itself must come from a node that the carrier lifts, not from the
-storage, while VSTORE is below about 0.8 V. Not tried yet: the feed bias's
-beta multiplier powered from VAUX (with native or low-Vt auxiliary diodes
-that lift VAUX within a microsecond at -14 dBm) until VSTORE can carry it,
-as the architecture suggests for the start; its reverse conduction at
--10 dBm and the RF-off draw at ff_hot and 1.95 V would have to be shown
-against efficiency_915 and rfoff_draw.
+The attempts show that at -14 dBm neither an earlier VAUX nor a feed bias
+hung from it starts the compensation within a few microseconds on this
+circuit. Not tried yet: a start path of its own, for example a small
+native-device detector on RFIN that charges the top gates' coupling
+capacitors directly during the first microseconds and stops once VAUX
+clears VSTORE, so that the auxiliary doubler keeps its low-Vt diodes; its
+reverse conduction at -10 dBm and the RF-off draw at ff_hot and 1.95 V
+would have to be shown against efficiency_915 and rfoff_draw.
