@@ -215,20 +215,20 @@ and settle.
    * - model_enable
      - model, empty 100 pF, -10 dBm, range 0
      - at most 30 us
-     - 13.80 us
-     - 200 us (ss_cold, EN never rises in the model), missed, pending
+     - 17.05 us
+     - 31.76 us (ss_cold), missed, pending
      - model
    * - model_agreement
      - model against transistors, -10 dBm, 1.2 V
      - at most 15%
-     - 5.17%
-     - 9.39% (ss_cold)
+     - 5.16%
+     - 9.49% (ss_cold)
      - model against extracted
    * - model_enable_tt (project)
      - as model_enable, typical
      - at most 30 us
-     - 13.80 us
-     - 13.80 us
+     - 17.05 us
+     - 17.05 us
      - model
    * - rfoff_draw (project)
      - RF off, 1.0 to 1.95 V
@@ -669,10 +669,11 @@ reasons and figures, are listed below; the full reasons are in
        the bench's settle (failure note 1.24). Eight attempts in Attempts on
        the multiplier_startup row.
    * - model_enable
-     - 200 us at ss_cold (EN never rises in the model) against at most
-       30 us: the model's uncompensated line, fitted through the one hold
-       at 0.3 V with the bias at rest, stalls at 0.70 V, below the model's
-       compensated region; on transistors EN rises at 22.15 us.
+     - 31.76 us at ss_cold against at most 30 us: the model's
+       uncompensated line, fitted through the one hold at 0.3 V with the
+       compensated region's output resistance, crosses 0.3 to 0.9 V more
+       slowly than the transistors, whose compensation runs there; on
+       transistors EN rises at 22.15 us.
    * - mim_overlap
      - tool: the extraction adds a metal4-to-metal3 overlap capacitance
        across every MIM capacitor (about 0.45 pF over the core), although
@@ -687,10 +688,11 @@ reasons and figures, are listed below; the full reasons are in
      - The start fix of failure note 1.23 cost some rows margin, measured
        on the benches as they stood before failure note 1.24.
    * - ci_time
-     - A whole ``.ci/run`` used 196 to 197 CPU minutes on a machine where
-       the thresholds bench takes 6.4 to 6.9 CPU seconds a sample, about
-       170 to 185 minutes at 6 s a sample: under the 200 that a run may
-       never exceed, above the 150 aimed at (Nunrect benches, section 1).
+     - The whole ``.ci/run`` of commit aa96270 used 211.9 CPU minutes on a
+       machine where the thresholds bench took 7.7 CPU seconds a sample,
+       about 165 minutes at 6 s a sample, and the run of commit 27650ac
+       about 185: under the 200 that a run may never exceed, above the 150
+       aimed at (Nunrect benches, section 1).
 
 Three planted faults are run: a start-up slip in the reference (the
 start-up device's drain on the wrong gate line), caught by

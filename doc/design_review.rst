@@ -402,5 +402,7 @@ The findings and their cover are as follows.
        else running used 196.9 CPU minutes in 32.1 minutes at 6.4 s a
        sample, about 185 minutes at 6 s; that of commit 8804893 used 196.1
        minutes in 34.3 minutes at 6.9 s a sample while scratch runs shared
-       the machine for about a third of it, about 171 minutes at 6 s.
-       Under 200, above 150; listed in signoff/pending (ci_time).
+       the machine for about a third of it, about 171 minutes at 6 s; that
+       of commit aa96270 used 211.9 minutes in 35.7 minutes on a slower
+       machine (7.7 s a sample), about 165 minutes at 6 s. Under 200,
+       above 150; listed in signoff/pending (ci_time).

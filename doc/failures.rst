@@ -551,13 +551,18 @@ with these figures; the start at -14 dBm is the next design change, and
 eight attempts on it are in the attempts record of multiplier_startup.
 
 The model's fit reads the same start: its uncompensated line runs through
-the hold at 0.3 V, where the bias is now at rest (3.75 uA at ss_cold in the
-whole run of commit 27650ac), with the compensated region's output
-resistance, so it reaches its open-circuit voltage at 0.70 V, below the
-0.8 V where the model's compensated region begins. The model then never
-raises EN at ss_cold (model_enable 200 us, the run's length, listed in
-signoff/pending), while the transistors raise it at 22.15 us from an empty
-100 pF; the uncompensated region needs a fit of its own.
+the hold at 0.3 V with the compensated region's output resistance. Read
+1 us after RF start, with the bias still at rest (3.75 uA at ss_cold in the
+whole run of commit 27650ac), the line reached its open-circuit voltage at
+0.70 V, below the 0.8 V where the model's compensated region begins, and
+the model never raised EN at ss_cold (model_enable 200 us, the run's
+length). The low hold is now read 5 us after RF start, when a charge from
+an empty 100 pF passes 0.3 V (Nunrect benches, section 3) and the start of
+note 1.23 has acted: 5.35 uA at ss_cold, and model_enable 17.05, 31.76 and
+13.27 us at tt, ss_cold and ff_hot (``signoff sim`` of the model bench),
+against 16.67, 22.15 and 14.10 us on transistors. The slow corner still
+misses 30 us (listed in signoff/pending); the uncompensated region needs
+a fit of its own.
 
 2. Reference
 ============

@@ -90,7 +90,7 @@ leakage.
 The figures below come from the whole `.ci/run` on a clean clone on
 2026-12-24 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic: the run of commit 8804893. From that commit on, no held bench
+schematic: the run of commit aa96270. From commit 8804893 on, no held bench
 starts from an operating point: the storage comes up to its first hold
 with RF off and the carrier starts 0.5 us later, because the operating
 point of the compensation's bias is not unique and had started the held
@@ -110,8 +110,9 @@ ss_cold and all listed in `signoff/pending`. At -14 dBm the compensation
 does not start within the benches' settle from a bias at rest
 (multiplier_startup, output_light, stage_step; failure note 1.24 and the
 attempts record of multiplier_startup), and the model's uncompensated
-region, fitted through the one low hold, now stalls below the compensated
-region (model_enable). The model rows come from the model bench of the
+region, a line through the one low hold, crosses 0.3 to 0.9 V more slowly
+than the transistors at ss_cold (model_enable, 31.76 us against 22.15 us
+on transistors). The model rows come from the model bench of the
 same run, which fits the real-number model at each corner from its own
 transistor runs on the extracted multiplier (section 4 and the datasheet,
 section 7).
@@ -140,9 +141,9 @@ section 7).
 | reference_current (project) | at least 15 nA | 16.76 nA | 1.76 nA | ss_cold; 16.74 nA lowest of 10 samples at tt |
 | reference_draw (project) | at most 45 nA | 41.2 nA | 3.8 nA | tt |
 | clamp_mismatch (project) | at most 1.95 V | 1.930 V | 20 mV | tt, 30 samples |
-| model_enable | at most 30 us | 200 us | missed (pending) | ss_cold (model), EN never rises in the model's 200 us; 13.80 us tt, 14.97 us ff_hot |
-| model_agreement | at most 15% | 9.39% | 5.61 points | ss_cold, model 9.60 uA against 10.59 uA on the transistors at 1.2 V; 5.17% tt, 0.07% ff_hot |
-| model_enable_tt (project) | at most 30 us | 13.80 us | 16.20 us | tt (model) |
+| model_enable | at most 30 us | 31.76 us | missed by 1.76 us (pending) | ss_cold (model; 22.15 us on transistors); 17.05 us tt, 13.27 us ff_hot |
+| model_agreement | at most 15% | 9.49% | 5.51 points | ss_cold, model 9.57 uA against 10.58 uA on the transistors at 1.2 V; 5.16% tt, 0.07% ff_hot |
+| model_enable_tt (project) | at most 30 us | 17.05 us | 12.95 us | tt (model) |
 
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
