@@ -101,9 +101,9 @@ housekeeping at 10 ns (`scripts/held_bench.tcl`). The rows of the blocks
 that this did not touch read the same as in the whole runs before. The RF
 benches run at a 40 ps step and a relative solver tolerance of 1e-4
 (failure note 1.21), and the surge bench at 80 ps and the default
-tolerance; eff settles for 13 us after RF start. `make convergence` shows
-which of them were converged before the change (Nunrect benches, section
-5, and `signoff/pending`). "Worst" is the worst corner and condition of
+tolerance; eff settles for 13 us after RF start. `make convergence`, rerun
+from the new start, shows which of them are converged (Nunrect benches,
+section 5.3, and `signoff/pending`). "Worst" is the worst corner and condition of
 the row, and the margin is the worst figure's distance from the limit.
 The verdict was SIGNOFF OPEN: every row is met except four, all at
 ss_cold and all listed in `signoff/pending`. At -14 dBm the compensation
