@@ -688,10 +688,10 @@ reasons and figures, are listed below; the full reasons are in
      - The start fix of failure note 1.23 cost some rows margin, measured
        on the benches as they stood before failure note 1.24.
    * - ci_time
-     - The whole ``.ci/run`` of commit aa96270 used 211.9 CPU minutes on a
-       machine where the thresholds bench took 7.7 CPU seconds a sample,
-       about 165 minutes at 6 s a sample, and the run of commit 27650ac
-       about 185: under the 200 that a run may never exceed, above the 150
+     - The whole ``.ci/run`` of commit a4c83c9 used 188.2 CPU minutes on a
+       machine where the thresholds bench took 6.3 CPU seconds a sample,
+       about 179 minutes at 6 s a sample (165 to 185 over three quiet
+       runs): under the 200 that a run may never exceed, above the 150
        aimed at (Nunrect benches, section 1).
 
 Three planted faults are run: a start-up slip in the reference (the

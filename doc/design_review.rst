@@ -404,5 +404,6 @@ The findings and their cover are as follows.
        minutes in 34.3 minutes at 6.9 s a sample while scratch runs shared
        the machine for about a third of it, about 171 minutes at 6 s; that
        of commit aa96270 used 211.9 minutes in 35.7 minutes on a slower
-       machine (7.7 s a sample), about 165 minutes at 6 s. Under 200,
-       above 150; listed in signoff/pending (ci_time).
+       machine (7.7 s a sample), about 165 minutes at 6 s; that of commit
+       a4c83c9 188.2 minutes in 31.1 minutes at 6.3 s a sample, about 179
+       at 6 s. Under 200, above 150; listed in signoff/pending (ci_time).
