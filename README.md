@@ -209,7 +209,7 @@ The project needs the following tools on PATH.
 |---|---|
 | `signoff` | the project's sign-off command. It runs every bench at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
 | ngspice 45 | every bench, with the SKY130 models under `$PDK_ROOT/sky130A` |
-| tclsh with tcllib | the command benches `scripts/held_bench.tcl` (held benches run as two halves) and `scripts/model_bench.tcl`, and the unit tests (tcltest) |
+| tclsh with tcllib | the command benches `scripts/held_bench.tcl` (held benches run as two halves) and `scripts/model_bench.tcl`, the count of EN edges after the edges bench (`scripts/edges.tcl`), and the unit tests (tcltest) |
 | make, patch, rsync | the Makefile, planted faults and the copy of the locked limits |
 | magic 8.3 | the layout build (`make layout`) |
 | Icarus Verilog (`iverilog -g2012`, `vvp`) | the real-number model in the model bench (`scripts/model_bench.tcl`) |
