@@ -49,6 +49,12 @@ XMR0P SEL0    RANGE   TAP  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12
 XMR1N SEL1    RANGE   TAP  VSS     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMR1P SEL1    RANGEB  TAP  VSTORE  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
+* Tap lift
+* As EN rises it lifts TAP by about 0.2 V through this capacitor, against
+* some 20 mV that the tap gates take off TAP as they switch, so TAP stays
+* above VREF until the sleep tap has taken over. Bottom plate on EN.
+XCLIFT TAP    EN      sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
@@ -71,6 +77,14 @@ XM4   X      LOADT  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=4  l=4  ad=1.
 XM5   OUT    X      VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XM6   OUT    NBIAS  VSS     VSS     sky130_fd_pr__nfet_01v8      w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
+* Output sink
+* A second NBIAS unit sinks OUT while EN is high, so the buffer regenerates
+* and EN reaches the rail within about 60 ns. Without it EN rested near the
+* buffer's threshold, the tap gates switched with little drive, and the
+* comparator turned back. The sleep point moves down by 3 mV at most.
+XMK1  OUT    EN     SINK    VSS     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMK2  SINK   NBIAS  VSS     VSS     sky130_fd_pr__nfet_01v8      w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
 * Start-up clamp
 * While the reference starts, PBIAS is near VSS and this stack holds X low,
 * so OUT stays high however NBIAS overshoots. Without it X rides up with
@@ -91,9 +105,7 @@ XMC10 VSS     PBIAS  CLAMP9  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0
 * Hold current
 * About 2 nA from PBIAS (ten units in series) is fed into LOADT while EN is
 * low and dropped once EN rises. It gives the comparator about 7 mV of
-* hysteresis at the tap. Without it the charge kick of the tap gates and the
-* dip of VSTORE when the load switch closes flip the comparator back, and EN
-* chatters at the wake point.
+* hysteresis at the tap.
 XMH1  HOLD1   PBIAS  VSTORE  VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMH2  HOLD2   PBIAS  HOLD1   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMH3  HOLD3   PBIAS  HOLD2   VSTORE  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -142,7 +154,7 @@ CW5  TAIL     VSS  2f
 CW6  LOADT    VSS  3f
 CW7  X        VSS  2f
 CW8  OUT      VSS  2f
-CW9  EN       VSS  3f
+CW9  EN       VSS  4f
 CW10 ENB      VSS  3f
 CW11 WAKESEL  VSS  2f
 CW12 HOLDS    VSS  1f
@@ -150,4 +162,5 @@ CW13 WAKE0    VSS  2f
 CW14 SLEEP0   VSS  2f
 CW15 WAKE1    VSS  2f
 CW16 SLEEP1   VSS  2f
+CW17 SINK     VSS  1f
 .ends nunrect_monitor

@@ -194,6 +194,18 @@ and settle.
      - 1.235 to 1.264 V
      - 1.235 to 1.267 V
      - schematic
+   * - wake_edges (project)
+     - EN edges, 1 nF rising at 100 V/s through each wake window
+     - one rise, no fall
+     - 1 edge
+     - 1 edge (every corner, both ranges)
+     - schematic
+   * - wake_edges_weak (project)
+     - EN edges, 2 uA into 1 nF from 1.20 V, range 1
+     - one rise, no fall
+     - 1 edge
+     - 1 edge (every corner)
+     - schematic
    * - iq
      - reference, monitor and limiter, 1.2 V, 27 C
      - at most 500 nA
@@ -373,8 +385,13 @@ signoff run of section 3 (its trace at tt), the transistor curve from
 -------------------
 
 RANGE selects the window. EN rises when VSTORE passes the wake point and
-falls when VSTORE drops below the sleep point; between the two it keeps
-its state. The load switch connects VCORE to VSTORE while EN is high.
+falls when VSTORE drops below the sleep point, and between the two it keeps
+its state. Each edge regenerates, so EN reaches the rail within about
+60 ns and rises once: with the storage rising at 100 V/s through either
+wake window, or 2 uA charging 1 nF through the range-1 wake point, EN
+gives one rise and no fall at every corner (wake_edges and
+wake_edges_weak, schematic). The load switch connects VCORE to VSTORE
+while EN is high.
 The points are taps of one 10 Mohm res_high_po string compared with VREF,
 so they scale with VREF and need no trim: the 30-sample mismatch figures
 of section 3 lie within 5% of nominal at every corner.

@@ -407,3 +407,10 @@ The findings and their cover are as follows.
        machine (7.7 s a sample), about 165 minutes at 6 s; that of commit
        a4c83c9 188.2 minutes in 31.1 minutes at 6.3 s a sample, about 179
        at 6 s. Under 200, above 150; listed in signoff/pending (ci_time).
+   * - R22
+     - EN chattered at the wake point on a slow storage rise, each fall a
+       sleep 0.2 V high.
+     - High
+     - Output sink while EN is high, lift capacitor from EN to TAP.
+     - wake_edges, wake_edges_weak
+     - One rise, no fall, every corner.

@@ -625,10 +625,23 @@ instead.
 
 3.2 EN chattered at the wake point
 ----------------------------------
-The charge kick of the tap gates (about 8 mV on TAP) and the VSTORE dip when
-the switch closes flipped the comparator back, so sleep read 1.22 V. The tap
-gates now have their own inverter, and a 2 nA hold current from PBIAS that
-stops when EN rises gives about 9 mV of hysteresis at the tap.
+On a storage rising slowly through a wake point EN rose, fell about 0.1 us
+later and did so again and again, each fall a sleep about 0.2 V above the
+sleep window. The edges bench (1 nF rising at 100 V/s, 20 ns step with
+Gear) counted 115 edges at ff_hot and 23 at tt in range 1 and 3 at ff_hot
+in range 0, and with 2 uA charging 1 nF at ff_hot EN ended low above the
+wake point. The thresholds bench's 1 us step had stepped over the pulses.
+The 20 nA second stage left EN near the buffer's threshold, so the tap
+gates switched with little drive while their charge took about 20 mV off
+TAP, more than the hold current's 7 to 9 mV of hysteresis, and the
+comparator turned back. Fix: a second NBIAS unit sinks OUT while EN is
+high, so EN reaches the rail within about 60 ns, and a 2 by 2 um MIM from
+EN lifts TAP by about 0.2 V as EN rises. The edges bench now counts one
+rise and no fall at every corner (wake_edges, wake_edges_weak). In
+scratch runs the capacitor alone left 3 edges at ff_hot in range 1, and
+the sink alone passed 8 mismatch samples at tt and ff_hot but at half its
+current let EN fall back in some samples at tt. The sleep points moved
+down by at most 3 mV (ff_hot, 25 V/s at a 20 ns step).
 
 3.3 Narrow PMOS gave more current, not less
 -------------------------------------------

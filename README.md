@@ -131,6 +131,8 @@ section 7).
 | enable_quiet | at most 0.1 V | 0.015 V | 0.085 V | tt, 1 us ramp |
 | wake_range0 / sleep_range0 | 1.14 to 1.26 V / 0.95 to 1.05 V | 1.202 to 1.233 V / 0.988 to 1.014 V | 27 mV / 36 mV | 30 samples at each corner |
 | wake_range1 / sleep_range1 | 1.425 to 1.575 V / 1.1875 to 1.3125 V | 1.502 to 1.540 V / 1.235 to 1.267 V | 35 mV / 46 mV | 30 samples at each corner |
+| wake_edges (project) | one rise, no fall | 1 edge | met | every corner, both ranges, 1 nF rising at 100 V/s through the wake window |
+| wake_edges_weak (project) | one rise, no fall | 1 edge | met | every corner, 2 uA into 1 nF from 1.20 V, range 1 |
 | iq | at most 500 nA | 211.3 nA | 288.7 nA | tt, 1.2 V |
 | limiter_stability | at least 45 degrees | 55.5 degrees | 10.5 degrees | ss_cold, 1 nF, 200 uA |
 | reference_startup | at most 50 us | 11.65 us | 38.35 us | ss_cold, 1 us ramp |
