@@ -147,13 +147,14 @@ and settle.
      - 1.804 V (ss_cold)
      - extracted
    * - enable_rise
-     - -10 dBm, range 0, 10 pF from 1.19 V
+     - -10 dBm, range 0, 10 pF from 1.19 V, 600 kohm and 1 pF on VCORE
      - at most 5 us
      - 1.85 us
      - 2.36 us (ss_cold)
      - extracted, whole circuit
    * - main_function_tt
-     - VCORE with the core load, -10 dBm, range 0, typical
+     - VCORE with 600 kohm and 1 pF on it, -10 dBm, range 0, 10 pF from
+       1.19 V, typical
      - at least 1.14 V
      - 1.807 V
      - 1.807 V
@@ -360,7 +361,7 @@ storage voltage at -14 dBm).
 
 The charge of an empty 100 pF at -10 dBm, 915 MHz, range 0, from RF start
 until EN rises, on transistors (``benches/charge_empty.sp``, whole IP with
-the core load on VCORE, extracted, tt) and in the model fitted at tt:
+600 kohm and 1 pF on VCORE, extracted, tt) and in the model fitted at tt:
 
 .. image:: charge_empty.png
 
@@ -369,14 +370,13 @@ The curve was drawn on the circuit before the start fix of failure note
 18.2 us and the range-0 wake point (1.219 V without mismatch) at 20.6 us;
 EN stood at 0.59 V and rising when the 22 us run ended, so it had not yet
 reached the 0.6 V that the bench counts as a rise, and the run printed no
-enable time. The model fitted at tt reaches EN at 13.16 us: it is
-optimistic by about 9 us, nearly all of it below 0.5 V, where the
-uncompensated line set by the 0.3 V hold gives two to four times the
-current that the transistors deliver while their own nodes are still
-charging from empty (failure note 7.3). Both lie within the 30 us of
-model_enable. The model curve comes from the model bench of the whole
-signoff run of section 3 (its trace at tt), the transistor curve from
-``make curves``.
+enable time. The model curve comes from an earlier fit at tt, whose 0.3 V
+hold was read after 1 us of carrier. That fit
+reached EN at 13.16 us, optimistic by about 9 us, nearly all of it below
+0.5 V, where its uncompensated line gave two to four times the current
+that the transistors delivered while their own nodes were still charging
+from empty (failure note 7.3). The present fit of section 7.3 reaches EN
+at 16.98 us at tt. The transistor curve comes from ``make curves``.
 
 5. Operation
 ============
@@ -390,8 +390,12 @@ its state. Each edge regenerates, so EN reaches the rail within about
 60 ns and rises once: with the storage rising at 100 V/s through either
 wake window, or 2 uA charging 1 nF through the range-1 wake point, EN
 gives one rise and no fall at every corner (wake_edges and
-wake_edges_weak, schematic). The load switch connects VCORE to VSTORE
-while EN is high.
+wake_edges_weak, schematic). The sleep point holds for a storage that
+falls slowly, as in the thresholds bench (25 V/s). In range 0 the monitor
+answers a faster fall late, because the tap gates have little drive with
+VSTORE near 1.0 V, so a storage that the core draws down within
+microseconds can be put to sleep well below 0.95 V. The load switch
+connects VCORE to VSTORE while EN is high.
 The points are taps of one 10 Mohm res_high_po string compared with VREF,
 so they scale with VREF and need no trim: the 30-sample mismatch figures
 of section 3 lie within 5% of nominal at every corner.
@@ -438,7 +442,10 @@ Its amplifier's tail is driven by the string's own tap, so the clamp holds
 whether or not the reference has started: at 0 dBm the storage stays at or
 below 1.95 V from a 1 nF preset at 1.7 V (storage_clamp) and from an empty
 1 nF (surge_clamp), with every 1.8 V device within 1.95 V
-(device_voltage).
+(device_voltage). The clamp holds for a storage of 1 nF or more, and the
+limiter is stable from 1 nF to 10 uF (limiter_stability). A smaller
+storage charged from empty at 0 dBm overshoots, and with 10 pF VSTORE
+rises above 1.95 V.
 
 5.4 RF off
 ----------
@@ -498,8 +505,8 @@ EN. Its equations, in the order of the file:
   square root of the power;
 - the compensated multiplier above ``v_bias`` (0.8 V) as an open-circuit
   voltage and an output resistance, ``(voc_high + 12 (vrf - vrf0) - V) /
-  rout_high``, and the uncompensated region as a second line,
-  ``voc_low``, with the same resistance; the larger of the two holds above
+  rout_high``, and the uncompensated region as a second line through
+  ``voc_low`` with ``rout_low``; the larger of the two holds above
   ``v_bias``, and the current is held at zero where both run negative;
 - the housekeeping draw, ``ihk0 + ghk V``, and the limiter's shunt,
   ``i_clamp exp((V - v_clamp) / v_slope)``;
@@ -556,16 +563,22 @@ name and a number, stops the simulation with the file and line.
 The parameters are fitted at each corner by the model's command bench
 (``scripts/model_bench.tcl``, run by ``signoff`` as the bench ``model``).
 It makes its own transistor runs at that corner on the extracted
-multiplier: one transient at 915 MHz and -10 dBm, 40 ps (the eff bench's
-step), with VSTORE held at 0.3 V for 1 us (the uncompensated region), then
-at 1.1 V for 9 us (the compensation settles), then at 1.3 V and at 1.2 V
-for 2 us each (``benches/model_held.sp``); an RF-off sweep of the draw
-from 0 to 1.95 V (``benches/model_draw.sp``); and the thresholds bench
-without mismatch. ``scripts/model_fit.tcl`` draws the compensated line
-through the 1.1 and 1.3 V holds and the uncompensated one through the
-0.3 V hold, each with the multiplier's current (net current plus draw).
-The 1.2 V hold is the judged point, which the fit never reads. The
-parameters fitted in the runs of section 3 are listed below.
+multiplier. The held staircase (``benches/model_held.sp``) is one
+transient at 915 MHz and -10 dBm, 40 ps (the eff bench's step), run as the
+two halves of the held benches. VSTORE comes up to 0.3 V in 0.5 us with RF
+off and the carrier starts 0.5 us later. The 0.3 V hold (the uncompensated
+region) is read 5 us after RF start, when a charge from empty passes
+0.3 V, and VSTORE is then held at 1.1 V for 9 us (the compensation
+settles) and at 1.3 and 1.2 V for 2 us each. Each hold is read as the mean
+current over its last 200 periods. The bench also runs an RF-off sweep of
+the draw from 0 to 1.95 V (``benches/model_draw.sp``) and the thresholds
+bench without mismatch. ``scripts/model_fit.tcl`` draws the compensated
+line through the 1.1 and 1.3 V holds and the uncompensated one through
+the 0.3 V hold, each with the multiplier's current (net current plus
+draw). The 1.2 V hold is the judged point, which the fit never reads. The
+parameters below come from ``signoff sim signoff/nunrect.toml model`` at
+each corner, the run whose figures section 3 gives, and are those of its
+``model.params`` files.
 
 .. list-table::
    :header-rows: 1
@@ -578,23 +591,24 @@ parameters fitted in the runs of section 3 are listed below.
    * - vrf0
      - RF amplitude at the multiplier input (V)
      - 0.487
-     - 0.514
-     - 0.488
+     - 0.519
+     - 0.481
    * - g_in, c_in
      - multiplier input conductance (mS) and capacitance (pF)
-     - 0.599, 0.397
-     - 0.510, 0.427
-     - 0.588, 0.363
+     - 0.598, 0.397
+     - 0.497, 0.426
+     - 0.609, 0.365
    * - voc_high, rout_high
      - compensated line: open-circuit voltage (V), output resistance (kohm)
-     - 3.135, 156.5
-     - 2.765, 150.3
-     - 3.313, 176.9
-   * - voc_low
-     - uncompensated line's open-circuit voltage (V), at rout_high
-     - 1.700
-     - 1.466
-     - 2.070
+     - 2.885, 140.5
+     - 2.241, 106.4
+     - 3.298, 172.4
+   * - voc_low, rout_low
+     - uncompensated line: open-circuit voltage (V), output resistance
+       (kohm, set equal to rout_high by the fit)
+     - 1.288, 140.5
+     - 0.872, 106.4
+     - 1.819, 172.4
    * - ihk0, ghk
      - housekeeping draw: intercept (nA) and slope (nA/V)
      - -109.0, 302.1
@@ -608,14 +622,14 @@ parameters fitted in the runs of section 3 are listed below.
      - 1.631, 53.1
    * - wake0, sleep0
      - range-0 thresholds (V), without mismatch
-     - 1.219, 1.001
+     - 1.218, 1.001
      - 1.217, 1.003
-     - 1.223, 1.003
+     - 1.221, 1.001
    * - wake1, sleep1
      - range-1 thresholds (V), without mismatch
-     - 1.523, 1.251
+     - 1.523, 1.250
      - 1.521, 1.250
-     - 1.527, 1.254
+     - 1.526, 1.251
 
 The fixed parameters are freq0 (915 MHz), pin0_dbm (-10 dBm), v_bias
 (0.8 V, the storage voltage above which the compensated line may hold) and
