@@ -131,8 +131,8 @@ and settle.
    * - output_light
      - -14 dBm, 915 MHz, loaded by reference, monitor and limiter only
      - at least 1.5 V
-     - 1.650 V
-     - 1.027 V (ss_cold), missed, pending
+     - 1.646 V
+     - 1.026 V (ss_cold), missed, pending
      - extracted
    * - multiplier_startup
      - -14 dBm, VSTORE held at 0.3, 0.7 and 1.1 V
@@ -149,51 +149,51 @@ and settle.
    * - enable_rise
      - -10 dBm, range 0, 10 pF from 1.19 V, 600 kohm and 1 pF on VCORE
      - at most 5 us
-     - 1.85 us
-     - 2.36 us (ss_cold)
+     - 1.87 us
+     - 2.41 us (ss_cold)
      - extracted, whole circuit
    * - main_function_tt
      - VCORE with 600 kohm and 1 pF on it, -10 dBm, range 0, 10 pF from
        1.19 V, typical
      - at least 1.14 V
-     - 1.807 V
-     - 1.807 V
+     - 1.805 V
+     - 1.805 V
      - extracted, whole circuit
    * - main_function
      - as main_function_tt, every corner
      - at least 1.14 V
-     - 1.807 V
-     - 1.787 V (ff_hot)
+     - 1.805 V
+     - 1.786 V (ff_hot)
      - extracted, whole circuit
    * - enable_quiet
      - no RF, 1 us and 1 ms ramps to 90% of each wake point
      - at most 0.1 V
-     - 14.9 mV (1 us, range 1)
-     - 14.9 mV (1 us, range 1)
+     - 16.3 mV (1 us, range 1)
+     - 16.5 mV (ss_cold, 1 us, range 1)
      - extracted, whole circuit
    * - wake_range0
      - 30 mismatch samples
      - 1.14 to 1.26 V
-     - 1.203 to 1.229 V
-     - 1.202 to 1.233 V
+     - 1.200 to 1.229 V
+     - 1.200 to 1.233 V
      - schematic
    * - sleep_range0
      - 30 mismatch samples
      - 0.95 to 1.05 V
-     - 0.988 to 1.011 V
-     - 0.988 to 1.014 V
+     - 0.988 to 1.013 V
+     - 0.988 to 1.015 V
      - schematic
    * - wake_range1
      - 30 mismatch samples
      - 1.425 to 1.575 V
-     - 1.503 to 1.536 V
-     - 1.502 to 1.540 V
+     - 1.501 to 1.536 V
+     - 1.500 to 1.541 V
      - schematic
    * - sleep_range1
      - 30 mismatch samples
      - 1.1875 to 1.3125 V
-     - 1.235 to 1.264 V
-     - 1.235 to 1.267 V
+     - 1.235 to 1.265 V
+     - 1.235 to 1.266 V
      - schematic
    * - wake_edges (project)
      - EN edges, 1 nF rising at 100 V/s through each wake window
@@ -216,8 +216,8 @@ and settle.
    * - limiter_stability
      - storage 1 nF to 10 uF, 5 and 200 uA
      - at least 45 degrees
-     - 70.8 degrees (1 nF, 200 uA)
-     - 55.5 degrees (ss_cold, 1 nF, 200 uA)
+     - 70.7 degrees (1 nF, 200 uA)
+     - 55.4 degrees (ss_cold, 1 nF, 200 uA)
      - schematic
    * - reference_startup
      - VSTORE ramped in 1 us and 1 ms
@@ -228,20 +228,20 @@ and settle.
    * - model_enable
      - model, empty 100 pF, -10 dBm, range 0
      - at most 30 us
-     - 17.05 us
-     - 31.76 us (ss_cold), missed, pending
+     - 16.98 us
+     - 31.75 us (ss_cold), missed, pending
      - model
    * - model_agreement
      - model against transistors, -10 dBm, 1.2 V
      - at most 15%
-     - 5.16%
+     - 5.08%
      - 9.49% (ss_cold)
      - model against extracted
    * - model_enable_tt (project)
      - as model_enable, typical
      - at most 30 us
-     - 17.05 us
-     - 17.05 us
+     - 16.98 us
+     - 16.98 us
      - model
    * - rfoff_draw (project)
      - RF off, 1.0 to 1.95 V
@@ -264,14 +264,14 @@ and settle.
    * - surge_clamp (project)
      - 0 dBm into an empty 1 nF
      - at most 1.95 V
-     - 1.834 V
-     - 1.845 V (ss_cold)
+     - 1.826 V
+     - 1.837 V (ss_cold)
      - extracted
    * - stage_step (project)
      - each stage's step, -10 and -14 dBm, 1.0 to 1.8 V held
      - at least 0.05 V
-     - 0.132 V
-     - 0.034 V (ss_cold, -14 dBm, stage 6, 1.8 V), missed, pending
+     - 0.145 V
+     - -0.002 V (ss_cold, -14 dBm), missed, pending
      - extracted
    * - reference_draw (project)
      - reference at 1.2 V
@@ -294,8 +294,8 @@ and settle.
    * - clamp_mismatch (project)
      - clamp point with 500 uA, 30 samples at tt
      - at most 1.95 V
-     - 1.930 V highest
-     - 1.930 V
+     - 1.926 V highest
+     - 1.926 V
      - schematic
    * - charge_current (drawn core)
      - multiplier alone behind the match, -10 dBm, VSTORE ramped to 1.2 V
@@ -684,8 +684,8 @@ reasons and figures, are listed below; the full reasons are in
    * - Item
      - Reason
    * - output_light
-     - 1.027 V at ss_cold, -14 dBm, against at least 1.5 V (whole run of
-       commit 8804893): with the storage brought up to the first hold with
+     - 1.026 V at ss_cold, -14 dBm, against at least 1.5 V (whole run of
+       commit 9d9645c): with the storage brought up to the first hold with
        RF off, the compensation has not started within the bench's settle,
        so the net current is negative at every hold (failure note 1.24).
        The top stage also lacks feed headroom under VAUX there (failure
@@ -700,7 +700,7 @@ reasons and figures, are listed below; the full reasons are in
        the bench's settle (failure note 1.24). Eight attempts in Attempts on
        the multiplier_startup row.
    * - model_enable
-     - 31.76 us at ss_cold against at most 30 us: the model's
+     - 31.75 us at ss_cold against at most 30 us: the model's
        uncompensated line, fitted through the one hold at 0.3 V with the
        compensated region's output resistance, crosses 0.3 to 0.9 V more
        slowly than the transistors, whose compensation runs there; on
@@ -719,11 +719,11 @@ reasons and figures, are listed below; the full reasons are in
      - The start fix of failure note 1.23 cost some rows margin, measured
        on the benches as they stood before failure note 1.24.
    * - ci_time
-     - The whole ``.ci/run`` of commit a4c83c9 used 188.2 CPU minutes on a
-       machine where the thresholds bench took 6.3 CPU seconds a sample,
-       about 179 minutes at 6 s a sample (165 to 185 over three quiet
-       runs): under the 200 that a run may never exceed, above the 150
-       aimed at (Nunrect benches, section 1).
+     - The whole ``.ci/run`` of commit 9d9645c used 225.0 CPU minutes on a
+       machine slower than for the runs before, about 169 minutes at 6 s a
+       thresholds sample (165 to 185 over the three quiet runs before it):
+       under the 200 that a run may never exceed, above the 150 aimed at
+       (Nunrect benches, section 1).
 
 Three planted faults are run: a start-up slip in the reference (the
 start-up device's drain on the wrong gate line), caught by

@@ -228,12 +228,12 @@ The findings and their cover are as follows.
        output low while PBIAS is near VSS, so EN stays low during start-up.
      - wake_range0, sleep_range0, wake_range1, sleep_range1 (30 samples,
        every corner), enable_quiet, iq, enable_rise
-     - Wake and sleep points within 1.202 to 1.233 V, 0.988 to 1.014 V,
-       1.502 to 1.540 V and 1.235 to 1.267 V over 30 samples at each corner;
-       sigma of wake0 6.6 mV at tt. Highest EN 15.0 mV on the ramps. iq
-       211.3 nA. enable_rise 1.81, 2.42 and 1.39 us at tt, ss_cold and
-       ff_hot (the whole .ci/run on a clean clone (signoff run signoff/nunrect.toml, extracted multiplier, 40 ps)), after the multiplier's bias start-up was
-       repaired (failure note 1.18). In a scratch run at ss_cold with
+     - Wake and sleep points within 1.200 to 1.233 V, 0.988 to 1.015 V,
+       1.500 to 1.541 V and 1.235 to 1.266 V over 30 samples at each corner;
+       sigma of wake0 7.0 mV at tt. Highest EN 16.5 mV on the ramps. iq
+       211.3 nA. enable_rise 1.87, 2.41 and 1.42 us at tt, ss_cold and
+       ff_hot (the whole .ci/run of commit 9d9645c on a clean clone,
+       extracted multiplier, 40 ps). In a scratch run at ss_cold with
        VSTORE held at 0.9 V, EN fell with VREF 3 mV below the sleep0 tap.
    * - R14
      - The limiter carries PBIAS and NBIAS ports that nothing inside uses,
@@ -406,7 +406,9 @@ The findings and their cover are as follows.
        of commit aa96270 used 211.9 minutes in 35.7 minutes on a slower
        machine (7.7 s a sample), about 165 minutes at 6 s; that of commit
        a4c83c9 188.2 minutes in 31.1 minutes at 6.3 s a sample, about 179
-       at 6 s. Under 200, above 150; listed in signoff/pending (ci_time).
+       at 6 s; that of commit 9d9645c, with the edges bench, 225.0 minutes
+       in 37.1 minutes on a slower machine, about 169 at 6 s. Under 200,
+       above 150; listed in signoff/pending (ci_time).
    * - R22
      - EN chattered at the wake point on a slow storage rise, each fall a
        sleep 0.2 V high.

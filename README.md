@@ -90,15 +90,18 @@ leakage.
 The figures below come from the whole `.ci/run` on a clean clone on
 2026-12-24 (`signoff run signoff/nunrect.toml`), with the multiplier
 extracted from its layout and every other block simulated from its
-schematic: the run of commit aa96270. From commit 8804893 on, no held bench
+schematic: the run of commit 9d9645c. From commit 8804893 on, no held bench
 starts from an operating point: the storage comes up to its first hold
 with RF off and the carrier starts 0.5 us later, because the operating
 point of the compensation's bias is not unique and had started the held
 benches with the feeds running (failure note 1.24). The efficiency,
 light-load and start-up benches and the model's held staircase run as two
 halves whose currents add, the match and multiplier at the RF step and the
-housekeeping at 10 ns (`scripts/held_bench.tcl`). The rows of the blocks
-that this did not touch read the same as in the whole runs before. The RF
+housekeeping at 10 ns (`scripts/held_bench.tcl`). From commit 835507c on,
+the monitor holds EN once it rises (failure note 3.2), which moved the rows
+that the monitor takes part in by a few millivolts or tens of
+nanoseconds; the mismatch rows also drew other samples, because the
+monitor has more devices. The RF
 benches run at a 40 ps step and a relative solver tolerance of 1e-4
 (failure note 1.21), and the surge bench at 80 ps and the default
 tolerance; eff settles for 13 us after RF start. `make convergence`, rerun
@@ -111,8 +114,9 @@ does not start within the benches' settle from a bias at rest
 (multiplier_startup, output_light, stage_step; failure note 1.24 and the
 attempts record of multiplier_startup), and the model's uncompensated
 region, a line through the one low hold, crosses 0.3 to 0.9 V more slowly
-than the transistors at ss_cold (model_enable, 31.76 us against 22.15 us
-on transistors). The model rows come from the model bench of the
+than the transistors at ss_cold (model_enable, 31.75 us against 22.15 us
+on transistors from an empty 100 pF, a run of the circuit before the
+monitor's repair). The model rows come from the model bench of the
 same run, which fits the real-number model at each corner from its own
 transistor runs on the extracted multiplier (section 4 and the datasheet,
 section 7).
@@ -122,19 +126,19 @@ section 7).
 | efficiency_915 | at least 12% | 12.74% | 0.74 point | ss_cold; 14.68% tt, 14.08% ff_hot |
 | efficiency_band | at least 7% | 10.72% | 3.72 points | ss_cold, 960 MHz; 11.69% ff_hot at 860 MHz, 13.35% tt at 860 MHz |
 | efficiency_stretch | at least 20% (stretch) | 14.68% | missed by 5.32 points | tt |
-| output_light | at least 1.5 V | 1.027 V | missed by 473 mV (pending) | ss_cold, the net current negative at every hold, extrapolated; 1.650 V tt, 1.574 V ff_hot |
+| output_light | at least 1.5 V | 1.026 V | missed by 474 mV (pending) | ss_cold, the net current negative at every hold, extrapolated; 1.646 V tt, 1.574 V ff_hot |
 | multiplier_startup | at least 10 nA | -230 nA | missed by 240 nA (pending) | ss_cold, 1.1 V held (-87 and -148 nA at 0.3 and 0.7 V); 76 nA tt at 0.7 V, 1080 nA ff_hot at 0.3 V |
 | storage_clamp | at most 1.95 V | 1.804 V | 146 mV | ss_cold |
-| surge_clamp | at most 1.95 V | 1.845 V | 105 mV | ss_cold, empty 1 nF at 0 dBm |
-| enable_rise | at most 5 us | 2.36 us | 2.64 us | ss_cold; 1.85 us tt, 1.41 us ff_hot |
-| main_function | at least 1.14 V | 1.787 V | 0.647 V | ff_hot |
-| enable_quiet | at most 0.1 V | 0.015 V | 0.085 V | tt, 1 us ramp |
-| wake_range0 / sleep_range0 | 1.14 to 1.26 V / 0.95 to 1.05 V | 1.202 to 1.233 V / 0.988 to 1.014 V | 27 mV / 36 mV | 30 samples at each corner |
-| wake_range1 / sleep_range1 | 1.425 to 1.575 V / 1.1875 to 1.3125 V | 1.502 to 1.540 V / 1.235 to 1.267 V | 35 mV / 46 mV | 30 samples at each corner |
+| surge_clamp | at most 1.95 V | 1.837 V | 113 mV | ss_cold, empty 1 nF at 0 dBm |
+| enable_rise | at most 5 us | 2.41 us | 2.59 us | ss_cold; 1.87 us tt, 1.42 us ff_hot |
+| main_function | at least 1.14 V | 1.786 V | 0.646 V | ff_hot |
+| enable_quiet | at most 0.1 V | 0.016 V | 0.084 V | ss_cold, 1 us ramp, range 1 |
+| wake_range0 / sleep_range0 | 1.14 to 1.26 V / 0.95 to 1.05 V | 1.200 to 1.233 V / 0.988 to 1.015 V | 27 mV / 35 mV | 30 samples at each corner |
+| wake_range1 / sleep_range1 | 1.425 to 1.575 V / 1.1875 to 1.3125 V | 1.500 to 1.541 V / 1.235 to 1.266 V | 34 mV / 46 mV | 30 samples at each corner |
 | wake_edges (project) | one rise, no fall | 1 edge | met | every corner, both ranges, 1 nF rising at 100 V/s through the wake window |
 | wake_edges_weak (project) | one rise, no fall | 1 edge | met | every corner, 2 uA into 1 nF from 1.20 V, range 1 |
 | iq | at most 500 nA | 211.3 nA | 288.7 nA | tt, 1.2 V |
-| limiter_stability | at least 45 degrees | 55.5 degrees | 10.5 degrees | ss_cold, 1 nF, 200 uA |
+| limiter_stability | at least 45 degrees | 55.4 degrees | 10.4 degrees | ss_cold, 1 nF, 200 uA |
 | reference_startup | at most 50 us | 11.65 us | 38.35 us | ss_cold, 1 us ramp |
 | stage_step (project) | at least 0.05 V | -0.002 V | missed by 52 mV (pending) | ss_cold, -14 dBm; 0.130 V ss_cold at -10 dBm, 0.145 V tt, 0.137 V ff_hot |
 | rfoff_draw (project) | at most 100 nA | 72.2 nA | 27.8 nA | ff_hot, 1.95 V |
@@ -142,10 +146,10 @@ section 7).
 | thick_device_voltage (project) | at most 5.5 V | 2.413 V | 3.09 V | tt |
 | reference_current (project) | at least 15 nA | 16.76 nA | 1.76 nA | ss_cold; 16.74 nA lowest of 10 samples at tt |
 | reference_draw (project) | at most 45 nA | 41.2 nA | 3.8 nA | tt |
-| clamp_mismatch (project) | at most 1.95 V | 1.930 V | 20 mV | tt, 30 samples |
-| model_enable | at most 30 us | 31.76 us | missed by 1.76 us (pending) | ss_cold (model; 22.15 us on transistors); 17.05 us tt, 13.27 us ff_hot |
-| model_agreement | at most 15% | 9.49% | 5.51 points | ss_cold, model 9.57 uA against 10.58 uA on the transistors at 1.2 V; 5.16% tt, 0.07% ff_hot |
-| model_enable_tt (project) | at most 30 us | 17.05 us | 12.95 us | tt (model) |
+| clamp_mismatch (project) | at most 1.95 V | 1.926 V | 24 mV | tt, 30 samples |
+| model_enable | at most 30 us | 31.75 us | missed by 1.75 us (pending) | ss_cold (model; 22.15 us on transistors); 16.98 us tt, 13.26 us ff_hot |
+| model_agreement | at most 15% | 9.49% | 5.51 points | ss_cold, model 9.57 uA against 10.58 uA on the transistors at 1.2 V; 5.08% tt, 0.09% ff_hot |
+| model_enable_tt (project) | at most 30 us | 16.98 us | 13.02 us | tt (model) |
 
 The multiplier's benches were also run at the corner crossings (the
 document Nunrect corner crossings): efficiency_915 is at least 13.14% and
