@@ -81,7 +81,7 @@ XM6   OUT    NBIAS  VSS     VSS     sky130_fd_pr__nfet_01v8      w=1  l=4  ad=0.
 * A second NBIAS unit sinks OUT while EN is high, so the buffer regenerates
 * and EN reaches the rail within about 60 ns. Without it EN rested near the
 * buffer's threshold, the tap gates switched with little drive, and the
-* comparator turned back. The sleep point moves down by 3 mV at most.
+* comparator turned back. The sleep point moves down by up to 4 mV.
 XMK1  OUT    EN     SINK    VSS     sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMK2  SINK   NBIAS  VSS     VSS     sky130_fd_pr__nfet_01v8      w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 

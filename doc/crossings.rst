@@ -102,11 +102,13 @@ are listed below. Both rows are met at every crossing.
      - 23.1 nA
      - 43.2 nA
 
-3.2 Monitor (thresholds bench, no samples)
-------------------------------------------
+3.2 Monitor (thresholds and edges benches, no samples)
+------------------------------------------------------
 
-The wake and sleep points of both ranges are listed below. Every point is
-within 5% of nominal at every crossing.
+The wake and sleep points of both ranges are listed below, from the
+thresholds bench run after the monitor's repair of failure note 3.2 (the
+same call for each corner, 2026-12-24). Every point is within 5% of
+nominal at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -118,24 +120,29 @@ within 5% of nominal at every crossing.
      - sleep1 (1.1875 to 1.3125 V)
    * - ss_cold_high
      - 1.2173 V
-     - 1.0029 V
-     - 1.5213 V
-     - 1.2504 V
+     - 1.0030 V
+     - 1.5206 V
+     - 1.2497 V
    * - ff_hot_low
-     - 1.2226 V
-     - 1.0032 V
-     - 1.5271 V
-     - 1.2542 V
+     - 1.2213 V
+     - 1.0008 V
+     - 1.5262 V
+     - 1.2508 V
    * - ss_rc_low
-     - 1.2174 V
-     - 1.0029 V
-     - 1.5214 V
-     - 1.2504 V
+     - 1.2168 V
+     - 1.0028 V
+     - 1.5207 V
+     - 1.2498 V
    * - ff_rc_high
-     - 1.2232 V
-     - 1.0041 V
-     - 1.5275 V
-     - 1.2551 V
+     - 1.2222 V
+     - 1.0009 V
+     - 1.5285 V
+     - 1.2510 V
+
+The edges bench, which ``make crossings`` does not run, was run at the
+four crossings with the rows wake_edges and wake_edges_weak (``signoff
+sim`` on a configuration that adds the bench to ``benches/crossings.toml``,
+outside the tree): EN gave one rise and no fall in every case.
 
 3.3 Limiter (loop bench)
 ------------------------

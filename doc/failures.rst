@@ -641,7 +641,8 @@ rise and no fall at every corner (wake_edges, wake_edges_weak). In
 scratch runs the capacitor alone left 3 edges at ff_hot in range 1, and
 the sink alone passed 8 mismatch samples at tt and ff_hot but at half its
 current let EN fall back in some samples at tt. The sleep points moved
-down by at most 3 mV (ff_hot, 25 V/s at a 20 ns step).
+down by up to 3.2 mV at ff_hot and 4.1 mV at the ff_rc_high crossing
+(thresholds bench without mismatch, Nunrect corner crossings).
 
 3.3 Narrow PMOS gave more current, not less
 -------------------------------------------
