@@ -11,6 +11,7 @@
 * released at 1.20 V and 2 uA charges the storage, as a weak harvest does,
 * for 500 us. The core then draws more than 2 uA, so the storage falls
 * again, and edges are counted only while VSTORE is above the sleep window.
+.param rsel      = {range}
 .param wake_lo   = {1.14 + 0.285*range}
 .param wake_hi   = {1.26 + 0.315*range}
 .param sleep_top = {1.05 + 0.2625*range}
@@ -28,15 +29,7 @@ vhold   hold     0       pwl(0 1  {tfree} 1  {tfree+1n} {1 - weak})
 iharv   0        vstore  pwl(0 0  {tfree} 0  {tfree+1n} {2u*weak})
 cstore  vstore   0       1n
 
-* ----------------------------------------------------------------------------
-* Inputs
-* ----------------------------------------------------------------------------
-vref    vrefsrc  0     {vref}
-rref    vrefsrc  vref  10k
-
-* RANGE is tied to VSS in range 0 and to VSTORE in range 1.
-rlow    range    0       {10k + 1e12*range}
-rhigh   range    vstore  {10k + 1e12*(1 - range)}
+.include common/ports.inc
 
 * ----------------------------------------------------------------------------
 * Circuit
@@ -46,10 +39,6 @@ xhk     vstore  vcore  en  range  vref  0  nunrect_housekeeping
 * Core load
 rcore   vcore  0  600k
 ccore   vcore  0  1p
-
-* Next stage on EN
-xgaten  enload  en  0       0       sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xgatep  enload  en  vstore  vstore  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * constants for the control section
 BKTF    KTF     0       v = {tfree}

@@ -410,9 +410,9 @@ The findings and their cover are as follows.
        in 37.1 minutes on a slower machine, about 169 at 6 s. Under 200,
        above 150; listed in signoff/pending (ci_time).
    * - R22
-     - EN chattered at the wake point on a slow storage rise, each fall a
-       sleep 0.2 V high.
+     - EN chattered at the wake point on a slowly rising storage, sleeping
+       0.2 V high.
      - High
      - Output sink while EN is high, lift capacitor from EN to TAP.
      - wake_edges, wake_edges_weak
-     - One rise, no fall, every corner.
+     - One rise, no fall, every corner (whole .ci/run).
